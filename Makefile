@@ -1,0 +1,50 @@
+ROOT := $(CURDIR)
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BUILD := build
+SPICEINIT := $(BUILD)/spiceinit/.spiceinit
+PYTHON ?= python3
+
+.PHONY: all netlists spiceinit blocks block-% unit signoff test sim clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+all: netlists spiceinit rtl
+
+-include rtl/rtl.mk
+
+# generated netlists must match their generator
+netlists:
+	$(PYTHON) tools/gen_netlists.py --check
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff: all
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit $$?; done
+
+test: unit signoff
+
+# the main bench at the typical corner
+sim: all
+	signoff sim signoff/finbrak.toml main --corner typical
+
+# ngspice start-up file for the block testbenches
+spiceinit: $(SPICEINIT)
+$(SPICEINIT):
+	mkdir -p $(dir $@)
+	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
+	  for f in $(KIT)/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; \
+	  echo "setcs sourcepath = ( \$$sourcepath $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice $(ROOT) )"; } > $@
+
+# one block testbench at the typical corner: make block-NAME runs benches/blocks/NAME.sp
+block-%: $(SPICEINIT)
+	mkdir -p $(BUILD)/blocks/$*
+	cd $(BUILD)/blocks/$* && SPICE_USERINIT_DIR=$(ROOT)/$(dir $(SPICEINIT)) ngspice -b $(ROOT)/benches/blocks/$*.sp 2>&1 | tee run.log
+
+blocks: $(patsubst benches/blocks/%.sp,block-%,$(wildcard benches/blocks/*.sp))
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,164 @@
+# Finbrak architecture
+
+Finbrak is a 16-word by 8-bit antifuse trim ROM for IHP SG13G2. A power-up sequencer reads all 128 bits into shadow latches, and the chip's op-amps and converters take their trims from those latches. Programming happens once, at test, one bit per 10 us pulse from the 3.3 V supply VPP.
+
+## Cell and array
+
+Each bit is the three-transistor cell of Kim and Lee ("3-Transistor Cell OTP ROM Array Using Standard CMOS Gate-Oxide Antifuse", section III).
+
+| device | kit device | gate | drain | source | body |
+|---|---|---|---|---|---|
+| antifuse AF | sg13_lv_nmos | WP\<r\> | CH | CH | VSS |
+| blocking BM | sg13_hv_nmos | VGBM | CH | MID | VSS |
+| access AT | sg13_lv_nmos | WL\<r\> | MID | BL\<c\> | VSS |
+
+The array has 16 rows and 8 columns. A row has a word line WL (VDD domain, access gates) and a gate line WP (antifuse gates). ngspice has no oxide breakdown, so the antifuse oxide is a bench model (af_model): a resistor between WP and CH, 1 GOhm blank and R_ON programmed, beside the drawn device that gives the gate capacitance. The macro netlist places the 128 model resistors, each with its own parameter, so a bench can program a cell by alterparam. The kit's lv model has gate tunnelling on, so the drawn antifuse also conducts at program voltage.
+
+## Read
+
+A read applies VDD to the selected row's gate line, as the published cell does. Programming leaves the rupture over an inverted channel, and only a gate above the channel voltage inverts it again and joins the rupture to the channel node. A gate line at VSS during a read would leave a channel rupture joined to the p-well alone, and a programmed bit would read blank.
+
+The selected row gets WL = VDD and WP = VDD. Every other gate line is held at VSS. Each column clamp holds its bitline near V_BL = 0.2 V. A programmed cell then drives (VDD - V_BL) / (R_ON + R_path) into the bitline, about 16 uA at VDD = 1.08 V and R_ON = 50 kOhm, and a blank cell drives only leakage. The low bitline keeps AT in strong inversion at 1.08 V and slow -40 C.
+
+Current-mode sense amplifier, one per column:
+- A bitline sink (nMOS mirror, I_B = 0.7 IREF = 8.4 uA) pulls from the bitline.
+- An nMOS cascode clamp joins the sense node SN to the bitline. Its gate VCLAMP comes from a replica in the reference block (the same nMOS at the same current, with an rppd resistor under its source), so the bitline sits at I_B x R = 0.2 V while the clamp conducts.
+- A pMOS reference source (mirror, I_P = 0.4 IREF = 4.8 uA) feeds SN, and a pMOS precharge sets SN to VDD while PRE_N is low.
+- The clamp carries I_B less the cell current. A blank cell leaves 8.4 uA in the clamp, which beats I_P and pulls SN low. A programmed cell takes the clamp current to zero, and I_P holds SN at VDD (the bitline then rises until the cell current equals I_B).
+- The trip point is a cell current of I_B - I_P = 3.6 uA. Q is SN through two inverters, so Q is high for a programmed bit.
+- SAEN low turns the sinks, sources and clamp off in the reference block.
+
+Unselected programmed cells on the bitline (WL and WP at VSS) leak from the bitline to their grounded gate line through an off AT at V_DS = V_BL, which adds to the clamp current, away from a programmed read.
+
+The whole word's read current leaves one gate line, so the gate line's path to VDD (rail switch, row pull-up and metal) stays under 300 Ohm, a 50 mV drop for eight programmed cells.
+
+## Gate-line supply VWP
+
+The row drivers take their high level from one switched rail, VWP, in the gate_supply block:
+- VWP = VDD through an sg13_hv nMOS switch whose gate is at VPP, in read and in program outside a pulse.
+- VWP = VPP through an sg13_hv pMOS during a program pulse (FIRE high). The pMOS gate moves slowly, so VWP rises from VDD to VPP and falls back in 20 to 100 ns. This is the only slow edge in the macro.
+- VWPHI (VDD domain) is high while VWP is above its threshold, about VDD + |Vt(hv pMOS)|: 1.85 to 1.92 V in the block bench, well under the 2.6 V that an unselected antifuse may see.
+
+Each switch gate is slewed by a limited current against a Miller capacitor to VWP, so the ramps hold their 40 to 70 ns over load and corner. That is a local feedback loop around each switch, and its stability with a load step is to be shown at every corner.
+
+A row driver connects its gate line to VWP while ROWON\<r\> is high, otherwise to VSS. Because a row switches only while VWP = VDD (the interlock holds the row through a pulse and its discharge), no row driver needs a slow edge of its own. In a read the row's pMOS alone is too weak at VWP = 1.08 V, so an sg13_hv nMOS with its gate at VPP joins WP to VWP beside it.
+
+## Program
+
+Exactly one bit is programmed per pulse. The sequence at the pins, with the datasheet's minimum times:
+
+1. A, D (one bit set) and PGM rise, with WLEN low. The sense amplifiers turn off. The selected column's bitline is pulled to VSS and the others are driven to VDD.
+2. WLEN rises. The selected row gets WL = VDD and WP = VWP = VDD. The unselected channel nodes on the row charge to about VDD - Vt through AT and BM.
+3. STROBE rises for 11 us. FIRE rises and VWP, with the row's gate line, ramps to VPP. The selected antifuse sees VPP. The unselected channel nodes on the row are boosted, and BM stops conducting once MID reaches VGBM - Vt(hv), so the boost never reaches the access device.
+4. STROBE falls. VWP ramps back to VDD, so the gate line stops at VDD and never falls to VSS with a charged channel node under it.
+5. Once VWPHI falls after a pulse, the macro pulls every bitline to VSS by itself, with WL still on. This empties the channel nodes that R_OFF and gate tunnelling charged towards VPP during the pulse. From then on each antifuse on the row sees at most the VWPHI threshold (1.8 V), falling to VDD.
+6. At least 100 ns after STROBE falls, WLEN falls, then PGM.
+
+A, D and WLEN must be stable at least 100 ns before STROBE rises, and VDD must stay within its range while PGM is high.
+
+The interlock, in the row_decoder block:
+- FIRE = PGM and WLEN and STROBE and exactly one D bit and WLEN delayed. The delay (at least 100 ns at every corner, on the rising edge of WLEN only) lets the unselected channel nodes of the row precharge before the gate line rises, whatever the order of the pins.
+- PA (pulse active) = FIRE or VWPHI.
+- DIS (discharge) is set by FIRE and cleared a fixed delay after PA falls (at least 20 ns at every corner, long enough to empty the row; 43 to 51 ns in the block bench). It powers up cleared. While PA or DIS is high, the address and D latches stay closed, and the latched row stays on (WL and gate line) whatever WLEN, PGM or A do.
+- ROWON\<r\> = latched row select and (WLEN or PA or DIS). WL\<r\> follows ROWON\<r\>.
+- Column control, while PGM or DIS is high: while PA is high, a bitline is pulled low only for the single latched D bit, and every other bitline is driven to VDD (several D bits inhibit every column). While PA is low and DIS is high, every bitline is pulled low. Otherwise a bitline is pulled low if its D bit is set, and driven to VDD if not.
+- PGM and STROBE have weak pull-downs.
+- With PGM and DIS low every column driver is off, and the row driver selects a row for reads only (ROWON = row select and WLEN).
+
+After a rupture the column pull-down, a saturated nMOS of about 100 uA, limits the cell current, and VWP stays stiff.
+
+## Power-up and supplies
+
+VPP may come up before VDD. The vpp_clamp block detects an absent VDD in the VPP domain and forces every level shifter's latch (16 row drivers and the gate supply), not only its output, to the off state, with hysteresis, until VDD has been good for a delay. The supply_monitor gives READY in the VDD domain when VPP is above its threshold (asserted by 2.95 V, released above 2.2 V, at every corner), IREF is present and the VPP clamp has released the level shifters. The sequencer holds DONE low until READY, and reads every word again whenever READY rises, so a late VPP or a missing IREF never leaves wrong trims behind a high DONE.
+
+## Changes from the published cell
+
+| change | reason |
+|---|---|
+| AF and AT are sg13_lv, BM is sg13_hv | the process has two oxides, so only the blocking device must stand the program voltage |
+| one gate line and one row driver a row, fed from one switched rail, where the paper ties every antifuse gate to one VPP node | only one row is stressed by a pulse, and unselected rows keep their gate lines at VSS in a read |
+| reads with VDD on the selected gate line alone, as the paper does for all gates | the rupture over the channel conducts only with the channel inverted, and unselected rows see no oxide stress |
+| VGBM from two rppd resistors and a diode-connected sg13_hv nMOS on VPP | VGBM follows VPP, and the diode cancels BM's threshold, so MID's ceiling holds over process |
+| a current-limiting column pull-down in place of the series blocking resistor | the limit acts on the selected cell alone, and the gate line stays stiff |
+| the gate line returns to VDD after a pulse, and the macro discharges the row | R_OFF and tunnelling charge the unselected channel nodes during a 10 us pulse |
+
+## Blocks
+
+One block a file, hand-written SPICE under `cells/`. Port orders below are binding between blocks.
+
+| block | ports | contents |
+|---|---|---|
+| af_model | WP CH, param r | antifuse oxide resistor, bench model only |
+| otp_cell | BL WL WP CH VGBM VSS | AF (xaf), BM (xbm), AT (xat) |
+| otp_column | Q BL WL0..WL15 WP0..WP15 CH0..CH15 VGBM VCLAMP VNB VPB PRE_N VDD VSS | 16 cells (xcell0..xcell15), bitline wire load, bitline sink, clamp, reference source, precharge, output stage; the drawn block |
+| reference | IREF VCLAMP VNB VPB IOK SAEN VDD VSS | IREF diode, mirrors to the 8 columns, clamp replica, IREF-present flag IOK |
+| row_decoder | WL0..WL15 ROWON0..ROWON15 PD0..PD7 PU0..PU7 FIRE A0..A3 WLEN PGM STROBE D0..D7 VWPHI VDD VSS | static 4-to-16 decoder, word-line drivers, program interlock, column control |
+| gate_driver | WP ROWON HOLD VWP VPP VDD VSS | one row: level shifter, output stage between VWP and VSS |
+| gate_supply | VWP VWPHI FIRE HOLD VPP VDD VSS | the switched rail, its slow edges and VWPHI (high above 1.4 to 1.8 V) |
+| column_driver | BL PD PU VDD VSS | one column: current-limited pull-down (PD high), pull-up to VDD (PU high), off in read |
+| blocking_bias | VGBM VPP VSS | two rppd and a diode-connected sg13_hv nMOS on VPP |
+| vpp_clamp | HOLD VDD VPP VSS | HOLD (VPP domain) high while VDD is absent or not yet good for a delay |
+| supply_monitor | READY IOK HOLD VPP VDD VSS | READY from VPP good, IOK and HOLD low |
+| finbrak_array | VDD VPP VSS WL0..WL15 ROWON0..ROWON15 PD0..PD7 PU0..PU7 FIRE HOLD PRE_N SAEN IREF Q0..Q7 IOK VWPHI | columns, gate drivers, column drivers, gate supply, biases and the 128 af_model resistors (parameters r_R_C); generated |
+| finbrak | VDD VPP VSS A0..A3 WLEN PRE_N SAEN PGM STROBE D0..D7 IREF Q0..Q7 READY | the macro: decoder, monitor, VPP clamp and the array; generated |
+| finbrak_seq | rtl/finbrak_seq.sv | power-up sequencer and 128 shadow latches |
+
+Column c is instance xcol\<c\> of the array (xarray in the macro), and its row r cell is xcell\<r\> inside it.
+
+There is no self-biased block: every bias comes from IREF, from VPP through rppd resistors, or from VDD. The only feedback is the Miller slew control of the gate supply's two switches, whose stability with a load step is still to be shown (signoff/pending).
+
+## Macro ports
+
+| port | dir | description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V, read and logic |
+| VPP | supply | 3.0 to 3.6 V, present in every mode: blocking bias, gate supply, program |
+| VSS | ground | |
+| A[3:0] | in | word address |
+| WLEN | in | word-line enable |
+| PRE_N | in | sense-node precharge, active low |
+| SAEN | in | sense enable: reference, clamp and sense outputs on |
+| Q[7:0] | out | read data, high for a programmed bit |
+| READY | out | VPP good and IREF present |
+| PGM | in | program mode: sense off, column drivers on |
+| STROBE | in | program pulse |
+| D[7:0] | in | bit to program, one set |
+| IREF | in | 12 uA drawn from the pin by the chip (in benches, a source with its own impedance) |
+
+## Sequencer
+
+The sequencer runs from CLK at 50 MHz. A word takes five cycles (100 ns): cycle 0 sets the address and precharges (PRE_N low), cycles 1 and 2 have the word line on (WLEN high, PRE_N high), cycle 3 latches Q on its first edge, 40 ns after the word line rises, and turns the word line off, and cycle 4 is recovery. SAEN is high from the first cycle of a pass to its end. All 16 words take 1.6 us, then DONE rises. Reset is asserted asynchronously and released synchronously, and every output is defined during and after reset. DONE stays low until READY, and a new pass starts whenever READY rises. In whole-circuit benches the RTL runs under ngspice's d_cosim (Icarus), and its outputs reach the macro through kit buffer cells, so the macro sees real edges. While a bench writes, the sequencer is held in reset with CLK stopped.
+
+## Budgets
+
+Read margin at 1.08 V, R_ON 50 kOhm, offsets added linearly:
+
+| item | budget |
+|---|---|
+| V_BL | 0.2 V while the clamp conducts |
+| R_path: AT, BM and the gate line's share of the VDD path | at most 6 kOhm (2.9 to 3.9 kOhm with AT 1 um and BM 2.5 um) |
+| programmed cell current at the trip point | at least 14 uA |
+| trip current | 3.6 uA |
+| offsets, 3 sigma: sink 0.25, source 0.2 | 0.45 uA |
+| 15 programmed unselected cells at 125 C, V_BL 0.2 V | at most 0.3 uA, away from the programmed side |
+| margins | programmed 10 uA, blank 3.1 uA |
+
+The stretch row (R_ON 200 kOhm) gives about 4.3 uA at 1.08 V against the 3.6 uA trip, so it is expected to pass with a small margin.
+
+Access, slow 1.08 V at -40 and 125 C: word line at the far cell 2 ns, bitline and clamp settling 5 ns, sense node swing 4 ns, output stage 2 ns. That is 13 ns against the 25 ns limit, and the sequencer latches at 40 ns.
+
+Supply current, typical, one word every 100 ns, every bit programmed, with SAEN high through the whole pass: cells and sinks 8 x 17 uA, sources 8 x 4.8 uA, IREF 12 uA (drawn from VDD), replica 8 uA, blocking bias 20 uA, monitors 7 uA, switching 10 uA: about 230 uA against 500 uA.
+
+Program stress over the pulse. The selected antifuse is judged over the 10 us that begin 0.5 us after STROBE rises (VWP has settled at VPP by then), and every other limit from STROBE rising until 0.5 us after it falls, so both ramps count. The unselected antifuse stress peaks just after the rising ramp, before R_OFF and tunnelling lift the channel node.
+
+| oxide | limit | how it is held |
+|---|---|---|
+| selected AF | at least 2.95 V | VWP within 10 mV of VPP and CH within 10 mV of VSS |
+| unselected AF, programmed row | at most 2.6 V | CH at least 1.0 V at VPP 3.6 V, from precharge plus boost. The cell current needs only 6 uA, so R_path may grow well past 6 kOhm if AT and BM must shrink for the boost |
+| AT | at most 1.32 V | MID at most VGBM - Vt(hv) |
+| logic, decoder, sense | at most 1.32 V | static during the pulse |
+| BM, drivers, biases | at most 3.6 V | VPP = 3.6 V at fast leaves no room above the rail |
+
+In the whole-circuit benches the sequencer and the program pins reach the macro's pins through kit multiplexer cells, selected by the bench, so neither fights the other.
+
+The oxide voltage of a MOS is the larger of \|Vgs\| and \|Vgd\|, and \|Vgb\| while the channel is in accumulation. The stress measurement (tools/stress.py) reads every device's terminals from the program bench and prints the rows over the pulse, and whole-sequence maxima from WLEN rising to PGM falling, both raw and as the largest voltage held for 1 ns.
