@@ -1,3 +1,3 @@
-Finbrak read bench: the sequencer reads all 16 words of a patterned array
+Finbrak read bench: all 16 words read with the sequencer timing from the pins
 .include read.inc
 .end

@@ -58,17 +58,24 @@ def wanted(row_count=ROWS):
     return names + [f"least{row}_{column}" for row in range(COLUMNS) for column in range(COLUMNS)]
 
 
-def deck(title, body, folder, netlist, header, extra=""):
-    """A runnable deck: our netlist first (ngspice keeps a subcircuit's first definition), the header last (its .params win)."""
+def local_copy(path, folder):
+    """A copy of a bench file in the run folder, with its includes made absolute and the sequencer linked here."""
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    text = body.read_text()
+    text = path.read_text()
     text = text.replace(".include sg13g2_stdcell.spice", f'.include "{kit_cells}"')
     text = text.replace("$ROOT/build/rtl/finbrak_seq.vvp", "./finbrak_seq.vvp")
-    for name in ("cells.inc", "pattern.inc", "sequencer.inc"):
+    for name in ("cells.inc", "pattern.inc"):
         text = text.replace(f".include {name}", f'.include "{ROOT / "benches" / name}"')
-    (folder / body.name).write_text(text)
+    if ".include sequencer.inc" in text:
+        text = text.replace(".include sequencer.inc", f'.include "{local_copy(ROOT / "benches" / "sequencer.inc", folder)}"')
+    (folder / path.name).write_text(text)
+    return folder / path.name
+
+
+def deck(title, body, folder, netlist, header, extra=""):
+    """A runnable deck: our netlist first (ngspice keeps a subcircuit's first definition), the header last (its .params win)."""
     path = folder / f"{body.stem}.sp"
-    path.write_text(f"{title}\n.include \"{netlist}\"\n.include \"{folder / body.name}\"\n{extra}.include \"{header}\"\n.end\n")
+    path.write_text(f"{title}\n.include \"{netlist}\"\n.include \"{local_copy(body, folder)}\"\n{extra}.include \"{header}\"\n.end\n")
     return path
 
 
@@ -99,7 +106,18 @@ def main(argv=None):
         return 2
     try:
         write = deck("Finbrak main bench, write run", ROOT / "benches" / "main_write.inc", folder, netlist, header)
-        values = measured(simulate(write, options.minutes), wanted())
+        try:
+            log = simulate(write, options.minutes)
+        except BenchError as error:
+            # ngspice can stop with too small a time step at an edge; a second run on a finer time grid
+            # usually passes it. Any other failure, or a second one, ends the bench.
+            if "Timestep too small" not in str(error):
+                raise
+            print("main: the write run stopped on its time step; running it again with a 10 ns largest step")
+            body = folder / "main_write.inc"
+            body.write_text(body.read_text().replace(" 0 20n uic", " 0 10n uic"))
+            log = simulate(write, options.minutes)
+        values = measured(log, wanted())
         written, write_errors = written_cells(values)
 
         resistances = "".join(f".param r_{row}_{column}={options.ron if (row, column) in written else RESISTANCE_OFF:g}\n"
@@ -107,7 +125,7 @@ def main(argv=None):
         vvp = folder / "finbrak_seq.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build" / "rtl" / "finbrak_seq.vvp")
-        read = deck("Finbrak main bench, read run", ROOT / "benches" / "read.inc", folder, netlist, header,
+        read = deck("Finbrak main bench, read run", ROOT / "benches" / "sequenced_read.inc", folder, netlist, header,
                     extra="".join(f"{line}\n" for line in resistances.splitlines()))
         result = measured(simulate(read, options.minutes), ["bit_errors", "done_level", "vdd_end"])
     except BenchError as error:
