@@ -149,14 +149,7 @@ echo "programmed_ua = $&programmed6"
 echo "programmed_ua = $&programmed7"
 
 * BLANK: current pushed in until each output rises
-alterparam r_5_0=1e9
-alterparam r_5_1=1e9
-alterparam r_5_2=1e9
-alterparam r_5_3=1e9
-alterparam r_5_4=1e9
-alterparam r_5_5=1e9
-alterparam r_5_6=1e9
-alterparam r_5_7=1e9
+alterparam blank_row=5
 reset
 dc vsweep 0 -30 -1
 meas dc blankcoarse0 when v(q0)=v(half) rise=1

@@ -41,7 +41,7 @@ First review
      - serious
      - With VPP late or IREF missing, every bit reads blank and DONE rises on wrong trims.
      - supply_monitor gives READY. The sequencer holds DONE low until READY and reads again whenever READY rises.
-     - main bench variant with VPP late (project row)
+     - late bench: project rows late_vpp_read and late_vpp_done
    * - R6
      - serious
      - STROBE during a read would raise a gate line to VPP with the bitlines near VSS and program the word.

@@ -120,7 +120,7 @@ def main(argv=None):
         values = measured(log, wanted())
         written, write_errors = written_cells(values)
 
-        resistances = "".join(f".param r_{row}_{column}={options.ron if (row, column) in written else RESISTANCE_OFF:g}\n"
+        resistances = ".param use_list=1\n" + "".join(f".param r_{row}_{column}={options.ron if (row, column) in written else RESISTANCE_OFF:g}\n"
                               for row in range(ROWS) for column in range(COLUMNS))
         vvp = folder / "finbrak_seq.vvp"
         vvp.unlink(missing_ok=True)

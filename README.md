@@ -37,9 +37,25 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 | `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
+| `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
 | `python3 tools/gen_netlists.py` | rewrites the generated netlists (the macro, the array and the bench includes) |
 
 `.ci/run` installs what is missing and calls `make test`.
+
+## Benches
+
+| bench | what it does | rows |
+|---|---|---|
+| main | writes word r bit r (r = 0 to 7) through the program pins in one run, gives R_ON to every antifuse that held 2.95 V over its pulse (or reached it anywhere else), then the sequencer under d_cosim reads all 16 words into its latches in a second run; errors = write errors + read errors | main_typical, main |
+| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array; bit errors, access time (tools/access.py) and mean supply current | read_pattern, access, supply_current, stretch_ron_200k |
+| late | as the main bench's read run, with VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
+| margin | the array alone in DC with row 5 selected, a test current on every bitline, coarse then fine sweeps for each side | margin_programmed, margin_blank |
+| prog | one bit (row 5, column 2) programmed in a checkerboard; tools/stress.py reads every device's terminals | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected |
+| logic | the sequencer's Icarus testbench, reset test only | logic_reset |
+
+Every whole-circuit bench ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves.
+
+BENCH_TIMES
 
 ## Layout of the repository
 
