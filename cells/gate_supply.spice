@@ -13,11 +13,6 @@ xlna fire_off FIRE set VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u 
 xlns set hold_n VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlnb fire_on fire_n VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlnh fire_on HOLD VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Weak cross-coupled keepers hold the low side at VSS while the other side falls,
-* because its fall would otherwise couple the floating node below VSS and put more
-* than VPP across the pMOS gate oxide.
-xlka fire_off fire_on VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlkb fire_on fire_off VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SWITCH GATE DRIVE
 * Each slow gate is fed a limited current and held on a plateau by its Miller
