@@ -22,11 +22,25 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. The table lists what the last full run measured; every figure comes from the schematic (no block is drawn yet), and the limits are the specification's.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was not a pass: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "Full run" is `signoff run -j 8 signoff/finbrak.toml` on commit 2ea9a64, whose gate supply still had the level-shifter keepers that commit bf65d5c took out again; it had not finished every row when these figures were taken.
 
-The table of figures is filled in from the full run of `make test`.
+| row | limit | figure | corners | run |
+|---|---|---|---|---|
+| main_typical | 0 bits | 0 (8 bits written, 16 words read) | typical | full run |
+| main | 0 bits | 0 at typical and fast; 8 at slow and sf (no pulse reached VPP, the keeper fault above); fs not measured (ngspice stopped on its time step at 91 us, then ran again on a 10 ns step) | all | full run |
+| read_pattern | 0 bits | 0 for both patterns | all five | full run |
+| access | 25 ns | 4.81 ns at -40 C, 4.70 ns at 125 C | slow, 1.08 V | full run (tools/access.py) |
+| margin_programmed | 2 uA | 10.9 uA least of 30 samples (slow, 125 C) | typical, slow, fast at -40 C; others not yet run | full run |
+| margin_blank | 2 uA | 3.33 uA least of 30 samples (slow, -40 C) | as above | full run |
+| supply_current | 500 uA | 198 uA with a checkerboard (pattern 0); the every-bit pattern had not run | typical | full run |
+| program_selected | 2.95 V | 3.30 V at typical, 3.60 V at fast | typical, fast | `signoff sim ... prog` before the last gate-supply and column-driver edits |
+| program_row_unselected | 2.6 V | 2.02 V at typical, 1.95 V at fast | typical, fast | as above |
+| program_thin_oxide | 1.32 V | 1.31 V at typical; 1.40 to 1.60 V at fast (unmet) | typical, fast | as above |
+| program_thick_oxide | 3.6 V | 3.78 V at typical and 3.85 V at fast (unmet) | typical, fast | as above |
+| sequence_row_unselected (project) | 2.6 V | 2.02 V at typical | typical | as above |
+| logic_reset | 0 outputs | 0 | Icarus | `make logic-reset` |
 
-Rows and parts that are not met or not built are listed in `signoff/pending`, which CI prints.
+The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C, and a blank read settles in 3.2 ns (benches/blocks/read_column.sp, one column with the reference). VWP ramps in 47 to 61 ns between VDD and VPP over the corners (benches/blocks/program_path.sp). The WLEN delay is 206 ns at typical and 272 ns at ss -40 C, the discharge 43 to 51 ns (benches/blocks/decoder.sp).
 
 ## Use
 
@@ -55,7 +69,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit bench ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves.
 
-BENCH_TIMES
+Wall time of one run while eight ran side by side on 8 cores (full run): read about 7 to 10 minutes (any XSPICE device tightens ngspice's time-step control, which made a sequencer-driven read take 22 minutes, so the read bench drives the pins from PWL sources), main about 25 minutes to write and 20 to read, late about 20 minutes, margin about 35 seconds a sample, prog about 5 minutes. A whole `signoff run` therefore takes roughly 90 minutes on 8 cores, three times the 30-minute aim; this is listed in `signoff/pending`.
 
 ## Layout of the repository
 
