@@ -28,10 +28,10 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was not a
 |---|---|---|---|---|
 | main_typical | 0 bits | 0 (8 bits written, 16 words read) | typical | full run |
 | main | 0 bits | 0 at typical and fast; 8 at slow and sf (no pulse reached VPP, the keeper fault above); fs not measured (ngspice stopped on its time step at 91 us, then ran again on a 10 ns step) | all | full run |
-| read_pattern | 0 bits | 0 for both patterns | all five | full run |
+| read_pattern | 0 bits | 0 for both patterns | all five | full run (supply 183 to 233 uA with a checkerboard) |
 | access | 25 ns | 4.81 ns at -40 C, 4.70 ns at 125 C | slow, 1.08 V | full run (tools/access.py) |
-| margin_programmed | 2 uA | 10.9 uA least of 30 samples (slow, 125 C) | typical, slow, fast at -40 C; others not yet run | full run |
-| margin_blank | 2 uA | 3.33 uA least of 30 samples (slow, -40 C) | as above | full run |
+| margin_programmed | 2 uA | 10.9 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | full run |
+| margin_blank | 2 uA | 3.33 uA, least of 30 samples (slow and fs, -40 C) | all five, -40 and 125 C, 1.08 V | full run |
 | supply_current | 500 uA | 198 uA with a checkerboard (pattern 0); the every-bit pattern had not run | typical | full run |
 | program_selected | 2.95 V | 3.30 V at typical, 3.60 V at fast | typical, fast | `signoff sim ... prog` before the last gate-supply and column-driver edits |
 | program_row_unselected | 2.6 V | 2.02 V at typical, 1.95 V at fast | typical, fast | as above |
