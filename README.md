@@ -33,11 +33,11 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was not a
 | margin_programmed | 2 uA | 10.9 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | full run |
 | margin_blank | 2 uA | 3.33 uA, least of 30 samples (slow and fs, -40 C) | all five, -40 and 125 C, 1.08 V | full run |
 | supply_current | 500 uA | 198 uA with a checkerboard (pattern 0); the every-bit pattern had not run | typical | full run |
-| program_selected | 2.95 V | 3.30 V at typical, 3.60 V at fast | typical, fast | `signoff sim ... prog` before the last gate-supply and column-driver edits |
-| program_row_unselected | 2.6 V | 2.02 V at typical, 1.95 V at fast | typical, fast | as above |
-| program_thin_oxide | 1.32 V | 1.31 V at typical; 1.40 to 1.60 V at fast (unmet) | typical, fast | as above |
-| program_thick_oxide | 3.6 V | 3.78 V at typical and 3.85 V at fast (unmet) | typical, fast | as above |
-| sequence_row_unselected (project) | 2.6 V | 2.02 V at typical | typical | as above |
+| program_selected | 2.95 V | 3.30 V at typical, 3.60 V at fast and fs; 1.08 V at slow and sf (no pulse, the keeper fault) | all five | full run |
+| program_row_unselected | 2.6 V | 2.02 V at typical, at most 1.99 V elsewhere | all five | full run |
+| program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | full run |
+| program_thick_oxide | 3.6 V | 3.85 V at fast and 3.82 V at fs (unmet); 3.47 V at typical with the keepers, 3.78 V without them | all five | full run, and `signoff sim ... prog` at typical before the keepers |
+| sequence_row_unselected (project) | 2.6 V | 2.02 V at typical, at most 1.99 V elsewhere | all five | full run |
 | logic_reset | 0 outputs | 0 | Icarus | `make logic-reset` |
 
 The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C, and a blank read settles in 3.2 ns (benches/blocks/read_column.sp, one column with the reference). VWP ramps in 47 to 61 ns between VDD and VPP over the corners (benches/blocks/program_path.sp). The WLEN delay is 206 ns at typical and 272 ns at ss -40 C, the discharge 43 to 51 ns (benches/blocks/decoder.sp).
