@@ -48,7 +48,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner |
+| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner, about 45 minutes |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
