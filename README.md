@@ -38,6 +38,8 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was not a
 | program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | full run |
 | program_thick_oxide | 3.6 V | 3.85 V at fast and 3.82 V at fs (unmet); 3.47 V at typical with the keepers, 3.78 V without them | all five | full run, and `signoff sim ... prog` at typical before the keepers |
 | sequence_row_unselected (project) | 2.6 V | 2.02 V at typical, at most 1.99 V elsewhere | all five | full run |
+| late_vpp_read (project) | 0 bits | 28 (unmet: the run ends before the pass that waits for the VPP clamp is over) | typical | full run |
+| late_vpp_done (project) | 0.1 V | 0.06 uV: DONE stays low while VPP is absent | typical | full run |
 | logic_reset | 0 outputs | 0 | Icarus | `make logic-reset` |
 
 The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C, and a blank read settles in 3.2 ns (benches/blocks/read_column.sp, one column with the reference). VWP ramps in 47 to 61 ns between VDD and VPP over the corners (benches/blocks/program_path.sp). The WLEN delay is 206 ns at typical and 272 ns at ss -40 C, the discharge 43 to 51 ns (benches/blocks/decoder.sp).
