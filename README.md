@@ -27,7 +27,7 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was not a
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
 | main_typical | 0 bits | 0 (8 bits written, 16 words read) | typical | full run |
-| main | 0 bits | 0 at typical and fast; 8 at slow and sf (no pulse reached VPP, the keeper fault above); fs not measured (ngspice stopped on its time step at 91 us, then ran again on a 10 ns step) | all | full run |
+| main | 0 bits | 0 at typical and fast; 8 at slow and sf (no pulse reached VPP, the keeper fault above); at fs the write stopped on its time step at 91 us, passed when run again on a 10 ns step, and its read had not finished | all | full run |
 | read_pattern | 0 bits | 0 for both patterns | all five | full run (supply 183 to 233 uA with a checkerboard) |
 | access | 25 ns | 4.81 ns at -40 C, 4.70 ns at 125 C | slow, 1.08 V | full run (tools/access.py) |
 | margin_programmed | 2 uA | 10.9 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | full run |
