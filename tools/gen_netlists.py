@@ -136,6 +136,11 @@ def sequencer():
     return "\n".join(lines) + "\n"
 
 
+# Supplies and IREF of the whole-circuit benches, after their own comment on the power-up
+SUPPLIES = ["vvdd vdd_source 0 pwl(0 0 100n {vdd})", "rvdd vdd_source vdd 0.5", "vvpp vpp_source 0 pwl(0 0 100n {vpp})",
+            "rvpp vpp_source vpp 2", "vtester tester 0 pwl(0 0 100n {vdd})", "",
+            "* REFERENCE CURRENT", "iiref iref 0 12u", "riref iref 0 10meg", ""]
+
 PULSE_START, PULSE_PERIOD = 2.0, 12.8  # us, after the 2 us power-up
 
 
@@ -173,10 +178,7 @@ def main_write():
              "* A tight truncation-error tolerance, because the default stops with a too small time step",
              "* as the gate line falls through the VWPHI threshold.", ".option trtol=1", "",
              "* SUPPLIES", "* Both supplies ramp up in 100 ns and the pins wait 2 us for the VPP clamp to release.",
-             "vvdd vdd_source 0 pwl(0 0 100n {vdd})", "rvdd vdd_source vdd 0.5", "vvpp vpp_source 0 pwl(0 0 100n {vpp})",
-             "rvpp vpp_source vpp 2", "vtester tester 0 pwl(0 0 100n {vdd})", "",
-             "* REFERENCE CURRENT", "iiref iref 0 12u", "riref iref 0 10meg", "",
-             "* PIN DRIVERS"]
+             *SUPPLIES, "* PIN DRIVERS"]
     for pin, intervals in pins.items():
         lines.append(f"v{pin} {pin}_source 0 {pwl(intervals) if intervals else 0}")
         lines.append(f"xbuf{pin} {pin} {pin}_source tester 0 sg13g2_buf_4")
@@ -234,10 +236,7 @@ def read_pins():
              ".include cells.inc", ".include pattern.inc", ".include sg13g2_stdcell.spice",
              ".param pattern=0 ron=50e3", ".param vdd=1.2 vpp=3.3", "",
              "* SUPPLIES", "* Both supplies ramp up in 100 ns and the first word waits for the VPP clamp to release.",
-             "vvdd vdd_source 0 pwl(0 0 100n {vdd})", "rvdd vdd_source vdd 0.5", "vvpp vpp_source 0 pwl(0 0 100n {vpp})",
-             "rvpp vpp_source vpp 2", "vtester tester 0 pwl(0 0 100n {vdd})", "",
-             "* REFERENCE CURRENT", "iiref iref 0 12u", "riref iref 0 10meg", "",
-             "* PIN DRIVERS"]
+             *SUPPLIES, "* PIN DRIVERS"]
     for pin, intervals in pins.items():
         lines.append(source(pin, intervals))
         lines.append(f"xbuf{pin} {pin} {pin}_source tester 0 sg13g2_buf_4")
