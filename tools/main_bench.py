@@ -126,7 +126,7 @@ def main(argv=None):
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build" / "rtl" / "finbrak_seq.vvp")
         read = deck("Finbrak main bench, read run", ROOT / "benches" / "sequenced_read.inc", folder, netlist, header,
-                    extra="".join(f"{line}\n" for line in resistances.splitlines()))
+                    extra=resistances)
         result = measured(simulate(read, options.minutes), ["bit_errors", "done_level", "vdd_end"])
     except BenchError as error:
         print(f"main: error: {error}", file=sys.stderr)
