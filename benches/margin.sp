@@ -75,7 +75,7 @@ gtest7 xdut.bl7 0 sweep 0 1u
 
 .control
 * PROGRAMMED: current pulled out until each output falls
-dc vsweep 0 30 1
+dc vsweep 0 30 1.5
 meas dc programmedcoarse0 when v(q0)=v(half) fall=1
 meas dc programmedcoarse1 when v(q1)=v(half) fall=1
 meas dc programmedcoarse2 when v(q2)=v(half) fall=1
@@ -130,7 +130,7 @@ if programmedcoarse7 > last
 end
 let first = first - 1
 let last = last + 1
-dc vsweep $&first $&last 0.02
+dc vsweep $&first $&last 0.05
 meas dc programmed0 when v(q0)=v(half) fall=1
 meas dc programmed1 when v(q1)=v(half) fall=1
 meas dc programmed2 when v(q2)=v(half) fall=1
@@ -149,9 +149,16 @@ echo "programmed_ua = $&programmed6"
 echo "programmed_ua = $&programmed7"
 
 * BLANK: current pushed in until each output rises
-alterparam blank_row=5
-reset
-dc vsweep 0 -30 -1
+* Row 5 blanked in place, so the same mismatch sample serves both sides and nothing is parsed again
+alter @r.xdut.xaf5_0.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_1.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_2.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_3.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_4.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_5.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_6.roxide[resistance] = 1e9
+alter @r.xdut.xaf5_7.roxide[resistance] = 1e9
+dc vsweep 0 -15 -1
 meas dc blankcoarse0 when v(q0)=v(half) rise=1
 meas dc blankcoarse1 when v(q1)=v(half) rise=1
 meas dc blankcoarse2 when v(q2)=v(half) rise=1
@@ -206,7 +213,7 @@ if blankcoarse7 < last
 end
 let first = first - -1
 let last = last + -1
-dc vsweep $&first $&last -0.02
+dc vsweep $&first $&last -0.05
 meas dc blank0 when v(q0)=v(half) rise=1
 meas dc blank1 when v(q1)=v(half) rise=1
 meas dc blank2 when v(q2)=v(half) rise=1

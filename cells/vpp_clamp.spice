@@ -13,8 +13,10 @@ xgp good sense VPP VPP sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd
 xgn good sense VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RELEASE DELAY
-xdsrc dsrc VSS VPP VPP sg13_hv_pmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xdsw delay sense dsrc VPP sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The switch sits at VPP and the long source drains into the delay capacitor. With the long device's
+* drain on a small floating node, its channel charge drove that node to -17 V as VPP ramped.
+xdsw dsrc sense VPP VPP sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdsrc delay VSS dsrc VPP sg13_hv_pmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xdclr delay sense VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdcap VSS delay VSS VSS sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

@@ -166,7 +166,7 @@ Review of the changed plan
    * - C9
      - minor
      - A sequencer held in reset still drives the read pins, which fight a program bench on the same pins.
-     - The main bench writes and reads in two runs, each with its own pin drivers.
+     - The main bench writes each word in a run of its own and reads in another, each with its own pin drivers.
      - main bench
    * - C10
      - minor

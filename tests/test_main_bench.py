@@ -9,40 +9,54 @@ sys.path.insert(0, str(ROOT / "tools"))
 import main_bench  # noqa: E402
 
 
-def clean_write():
-    """Targets held 3.1 V over their pulses, every other antifuse peaked at 2.4 V."""
-    values = {name: 2.4 for name in main_bench.wanted()}
-    for row in range(8):
-        for column in range(8):
-            values[f"least{row}_{column}"] = 3.1 if row == column else 1.0
+def clean_pulse(word):
+    """The target held 3.1 V over the pulse, every other antifuse peaked at 2.4 V and held 1 V."""
+    values = {name: (2.4 if name.startswith("peak") else 1.0) for name in main_bench.wanted()}
+    values[f"least{word}_{word}"] = 3.1
     return values
 
 
-def test_clean_write_has_no_errors():
-    written, errors = main_bench.written_cells(clean_write())
-    assert written == {(row, row) for row in range(8)} and errors == 0
+def test_clean_pulse_writes_its_target_only():
+    assert main_bench.judged(3, clean_pulse(3), set()) == ({(3, 3)}, 0)
 
 
 def test_target_below_program_voltage_is_a_write_error():
-    values = clean_write()
+    values = clean_pulse(3)
     values["least3_3"] = 2.94
-    written, errors = main_bench.written_cells(values)
-    assert (3, 3) not in written and errors == 1
+    assert main_bench.judged(3, values, set()) == (set(), 1)
 
 
-def test_disturbed_cell_is_a_write_error_and_reads_as_written():
-    values = clean_write()
+def test_disturbed_cell_is_a_write_error_and_counts_as_written():
+    values = clean_pulse(4)
     values["peak12_5"] = 2.96
-    written, errors = main_bench.written_cells(values)
-    assert (12, 5) in written and errors == 1
+    assert main_bench.judged(4, values, set()) == ({(4, 4), (12, 5)}, 1)
+
+
+def test_cell_written_by_an_earlier_run_is_not_judged_again():
+    """Row 2's written cell sits at R_ON and sees the row's gate line; that is no disturbance."""
+    values = clean_pulse(5)
+    values["peak2_2"] = 3.3
+    assert main_bench.judged(5, values, {(2, 2)}) == ({(5, 5)}, 0)
 
 
 def test_peak_of_a_target_does_not_count_as_written():
     """A target is judged by its least voltage over the pulse, not by a momentary peak."""
-    values = clean_write()
+    values = clean_pulse(6)
     values["least6_6"] = 1.2
     values["peak6_6"] = 3.5
-    assert main_bench.written_cells(values)[1] == 1
+    assert main_bench.judged(6, values, set()) == (set(), 1)
+
+
+def test_word_levels_set_the_address_and_one_data_bit():
+    line = main_bench.word_levels(6)
+    assert "word_a0=0 word_a1=1 word_a2=1 word_a3=0" in line
+    assert "word_d6=1" in line and line.count("=1") == 3
+
+
+def test_resistances_put_r_on_only_where_written():
+    text = main_bench.resistances({(0, 0), (7, 7)}, 50e3)
+    assert ".param r_0_0=50000\n" in text and ".param r_7_7=50000\n" in text
+    assert ".param r_7_6=1e+09\n" in text and text.count("=50000") == 2
 
 
 def test_measured_reads_values_and_fails_on_a_missing_one():

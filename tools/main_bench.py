@@ -2,9 +2,10 @@
 """Main bench of the finbrak macro: write word r bit r for r = 0 to 7 through the pins, then read every word.
 
 Runs as a command bench under signoff, in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-A cell counts as written when its antifuse held at least 2.95 V over its row's 10 us pulse window,
-and as disturbed when any other antifuse reached 2.95 V at any time. Written cells get R_ON for the
-read run, in which the sequencer reads all 16 words. errors = write errors + read errors.
+Each word is written in a run of its own, from power-up, with the antifuses written by earlier runs at R_ON.
+A target counts as written when its antifuse held at least 2.95 V over the 10 us pulse window, and any other
+antifuse not yet written counts as disturbed (and written) when it reached 2.95 V at any time. The sequencer
+then reads all 16 words in a read run. errors = write errors + read errors + a missing DONE.
 """
 
 import argparse
@@ -18,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 ROWS, COLUMNS = 16, 8
 PROGRAM_VOLTS = 2.95
 RESISTANCE_OFF = 1e9
+LARGEST_STEPS = ("20n", "10n", "5n")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed", re.M)
 
@@ -37,25 +39,55 @@ def measured(log, names):
     return {name: found[name] for name in names}
 
 
-def written_cells(values):
-    """(cells written, write errors): the target of row r is column r, on rows 0 to 7."""
-    written, errors = set(), 0
+def judged(word, values, written):
+    """(cells written by the run of this word, write errors). The target is column word of row word;
+    cells written by earlier runs are not judged again."""
+    new, errors = set(), 0
     for row in range(ROWS):
         for column in range(COLUMNS):
-            target = row < COLUMNS and column == row
-            if target:
-                held = values[f"least{row}_{column}"] >= PROGRAM_VOLTS
-            else:
-                held = values[f"peak{row}_{column}"] >= PROGRAM_VOLTS
+            if (row, column) in written:
+                continue
+            target = (row, column) == (word, word)
+            held = values[f"{'least' if target else 'peak'}{row}_{column}"] >= PROGRAM_VOLTS
             if held:
-                written.add((row, column))
+                new.add((row, column))
             errors += held != target
-    return written, errors
+    return new, errors
 
 
-def wanted(row_count=ROWS):
-    names = [f"peak{row}_{column}" for row in range(row_count) for column in range(COLUMNS)]
-    return names + [f"least{row}_{column}" for row in range(COLUMNS) for column in range(COLUMNS)]
+def wanted():
+    return [f"{kind}{row}_{column}" for kind in ("peak", "least") for row in range(ROWS) for column in range(COLUMNS)]
+
+
+def resistances(written, ron):
+    """Antifuse resistances for a run: R_ON where written, R_OFF elsewhere."""
+    return ".param use_list=1\n" + "".join(f".param r_{row}_{column}={ron if (row, column) in written else RESISTANCE_OFF:g}\n"
+                                          for row in range(ROWS) for column in range(COLUMNS))
+
+
+def word_levels(word):
+    """Address and data pin levels (0 or 1) of the write of word r bit r."""
+    return (".param " + " ".join(f"word_a{bit}={word >> bit & 1}" for bit in range(4)) + " "
+            + " ".join(f"word_d{bit}={int(bit == word)}" for bit in range(COLUMNS)) + "\n")
+
+
+def write_word(word, written, ron, folder, netlist, header, minutes):
+    """Log of the write run of one word, on a finer time grid after each stop on the time step."""
+    body = ROOT / "benches" / "main_write.inc"
+    write = deck(f"Finbrak main bench, write of word {word}", body, folder, netlist, header,
+                 extra=word_levels(word) + resistances(written, ron), name=f"main_write{word}")
+    copy = folder / body.name
+    for attempt, step in enumerate(LARGEST_STEPS):
+        try:
+            return simulate(write, minutes)
+        except BenchError as error:
+            # ngspice can stop with too small a time step where a slow ramp crosses a logic threshold,
+            # and a run on another time grid passes the same edge. Any other failure ends the bench.
+            if "Timestep too small" not in str(error) or attempt + 1 == len(LARGEST_STEPS):
+                raise
+            following = LARGEST_STEPS[attempt + 1]
+            print(f"main: the write of word {word} stopped on its time step; running it again with a {following} largest step")
+            copy.write_text(copy.read_text().replace(f" 0 {step} uic", f" 0 {following} uic"))
 
 
 def local_copy(path, folder):
@@ -72,9 +104,9 @@ def local_copy(path, folder):
     return folder / path.name
 
 
-def deck(title, body, folder, netlist, header, extra=""):
+def deck(title, body, folder, netlist, header, extra="", name=None):
     """A runnable deck: our netlist first (ngspice keeps a subcircuit's first definition), the header last (its .params win)."""
-    path = folder / f"{body.stem}.sp"
+    path = folder / f"{name or body.stem}.sp"
     path.write_text(f"{title}\n.include \"{netlist}\"\n.include \"{local_copy(body, folder)}\"\n{extra}.include \"{header}\"\n.end\n")
     return path
 
@@ -105,36 +137,27 @@ def main(argv=None):
         print(f"main: error: {missing} is not set; run this bench under signoff", file=sys.stderr)
         return 2
     try:
-        write = deck("Finbrak main bench, write run", ROOT / "benches" / "main_write.inc", folder, netlist, header)
-        try:
-            log = simulate(write, options.minutes)
-        except BenchError as error:
-            # ngspice can stop with too small a time step at an edge; a second run on a finer time grid
-            # usually passes it. Any other failure, or a second one, ends the bench.
-            if "Timestep too small" not in str(error):
-                raise
-            print("main: the write run stopped on its time step; running it again with a 10 ns largest step")
-            body = folder / "main_write.inc"
-            body.write_text(body.read_text().replace(" 0 20n uic", " 0 10n uic"))
-            log = simulate(write, options.minutes)
-        values = measured(log, wanted())
-        written, write_errors = written_cells(values)
+        written, write_errors, selected, others = set(), 0, [], []
+        for word in range(COLUMNS):
+            values = measured(write_word(word, written, options.ron, folder, netlist, header, options.minutes), wanted())
+            new, errors = judged(word, values, written)
+            selected.append(values[f"least{word}_{word}"])
+            others += [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS)
+                       if (row, column) not in written and (row, column) != (word, word)]
+            written |= new
+            write_errors += errors
 
-        resistances = ".param use_list=1\n" + "".join(f".param r_{row}_{column}={options.ron if (row, column) in written else RESISTANCE_OFF:g}\n"
-                              for row in range(ROWS) for column in range(COLUMNS))
         vvp = folder / "finbrak_seq.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build" / "rtl" / "finbrak_seq.vvp")
         read = deck("Finbrak main bench, read run", ROOT / "benches" / "sequenced_read.inc", folder, netlist, header,
-                    extra=resistances)
+                    extra=resistances(written, options.ron))
         result = measured(simulate(read, options.minutes), ["bit_errors", "done_level", "vdd_end"])
     except BenchError as error:
         print(f"main: error: {error}", file=sys.stderr)
         return 2
     read_errors = result["bit_errors"]
     done_missing = int(result["done_level"] < 0.5 * result["vdd_end"])
-    selected = [values[f"least{row}_{row}"] for row in range(COLUMNS)]
-    others = [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS) if row >= COLUMNS or column != row]
     print(f"main: {len(written)} cells written: {sorted(written)}")
     print(f"selected_least_v = {min(selected):.4f}")
     print(f"unselected_peak_v = {max(others):.4f}")
