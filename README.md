@@ -22,27 +22,28 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was not a pass: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "Full run" is `signoff run -j 8 signoff/finbrak.toml` on commit 2ea9a64, whose gate supply still had the level-shifter keepers that commit bf65d5c took out again; it had not finished every row when these figures were taken.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 6edbfd2, which ran `make test` and so `signoff run -j 8` on the whole configuration.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| main_typical | 0 bits | 0 (8 bits written, 16 words read) | typical | full run |
-| main | 0 bits | 0 at typical and fast; 8 at slow and sf (no pulse reached VPP, the keeper fault above); at fs the write stopped on its time step at 91 us, passed when run again on a 10 ns step, and its read had not finished | all | full run |
-| read_pattern | 0 bits | 0 for both patterns | all five | full run (supply 183 to 233 uA with a checkerboard) |
-| access | 25 ns | 4.81 ns at -40 C, 4.70 ns at 125 C | slow, 1.08 V | full run (tools/access.py) |
-| margin_programmed | 2 uA | 10.9 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | full run |
-| margin_blank | 2 uA | 3.33 uA, least of 30 samples (slow and fs, -40 C) | all five, -40 and 125 C, 1.08 V | full run |
-| supply_current | 500 uA | 198 uA with a checkerboard (pattern 0); the every-bit pattern had not run | typical | full run |
-| program_selected | 2.95 V | 3.30 V at typical, 3.60 V at fast and fs; 1.08 V at slow and sf (no pulse, the keeper fault) | all five | full run |
-| program_row_unselected | 2.6 V | 2.02 V at typical, at most 1.99 V elsewhere | all five | full run |
-| program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | full run |
-| program_thick_oxide | 3.6 V | 3.85 V at fast and 3.82 V at fs (unmet); 3.47 V at typical with the keepers, 3.78 V without them | all five | full run, and `signoff sim ... prog` at typical before the keepers |
-| sequence_row_unselected (project) | 2.6 V | 2.02 V at typical, at most 1.99 V elsewhere | all five | full run |
-| late_vpp_read (project) | 0 bits | 28 (unmet: the run ends before the pass that waits for the VPP clamp is over) | typical | full run |
-| late_vpp_done (project) | 0.1 V | 0.06 uV: DONE stays low while VPP is absent | typical | full run |
-| logic_reset | 0 outputs | 0 | Icarus | `make logic-reset` |
+| main_typical | 0 bits | 0 (8 bits written, 16 words read) | typical | CI run |
+| main | 0 bits | 0 at every corner; at slow the write of word 1 passed on the third time grid (5 ns largest step) | all five | CI run |
+| read_pattern | 0 bits | 0 for both patterns | all five | CI run |
+| access | 25 ns | 4.81 ns at -40 C, 4.71 ns at 125 C | slow, 1.08 V | CI run (tools/access.py) |
+| margin_programmed | 2 uA | 10.92 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | CI run |
+| margin_blank | 2 uA | 3.38 uA, least of 30 samples (slow, -40 C) | all five, -40 and 125 C, 1.08 V | CI run |
+| supply_current | 500 uA | 208 uA with every bit programmed | typical | CI run |
+| stretch_ron_200k (stretch) | 0 bits | 0 for both patterns | slow | CI run |
+| program_selected | 2.95 V | 3.30 V at typical, 3.00 V at slow and sf, 3.60 V at fast and fs | all five | CI run |
+| program_row_unselected | 2.6 V | 2.02 V at typical, 1.92 to 1.99 V elsewhere | all five | CI run |
+| program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | CI run |
+| program_thick_oxide | 3.6 V | 3.45 V at slow, 3.44 V at sf; 3.78 V at typical, 4.02 V at fast and 4.03 V at fs (unmet) | all five | CI run |
+| sequence_row_unselected (project) | 2.6 V | 2.02 V at typical, 1.92 to 1.99 V elsewhere | all five | CI run |
+| late_vpp_read (project) | 0 bits | 0: the pass that waits for READY reads the checkerboard | typical | CI run |
+| late_vpp_done (project) | 0.1 V | 0.06 uV: DONE stays low while VPP is absent | typical | CI run |
+| logic_reset | 0 outputs | 0 | Icarus | CI run (`make logic-reset`) |
 
-The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C, and a blank read settles in 3.2 ns (benches/blocks/read_column.sp, one column with the reference). VWP ramps in 47 to 61 ns between VDD and VPP over the corners (benches/blocks/program_path.sp). The WLEN delay is 206 ns at typical and 272 ns at ss -40 C, the discharge 43 to 51 ns (benches/blocks/decoder.sp).
+The planted fault (tests/faults/column_pulldown_enable.patch) took program_selected down to 1.64 V at sf in the same run. The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C, and a blank read settles in 3.2 ns (benches/blocks/read_column.sp, one column with the reference). VWP ramps in 47 to 61 ns between VDD and VPP over the corners (benches/blocks/program_path.sp). The WLEN delay is 206 ns at typical and 272 ns at ss -40 C, the discharge 43 to 51 ns (benches/blocks/decoder.sp). The VPP clamp releases HOLD 1.01 us after VDD is good at typical (benches/blocks/power_up.sp).
 
 ## Use
 
@@ -50,7 +51,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner, about 45 minutes |
+| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner; it took 36 minutes in the CI run, with every core loaded |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
@@ -62,7 +63,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | bench | what it does | rows |
 |---|---|---|
-| main | writes word r bit r (r = 0 to 7) through the program pins in one run, gives R_ON to every antifuse that held 2.95 V over its pulse (or reached it anywhere else), then the sequencer under d_cosim reads all 16 words into its latches in a second run; errors = write errors + read errors | main_typical, main |
+| main | writes word r bit r (r = 0 to 7) through the program pins, each word in a run of its own from power-up with the antifuses of earlier words at R_ON; a target is written when its antifuse held 2.95 V over the pulse, and any other antifuse that reached 2.95 V counts as disturbed. The sequencer under d_cosim then reads all 16 words into its latches in a read run; errors = write errors + read errors + a missing DONE | main_typical, main |
 | read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array; bit errors, access time (tools/access.py) and mean supply current | read_pattern, access, supply_current, stretch_ron_200k |
 | late | as the main bench's read run, with VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
 | margin | the array alone in DC with row 5 selected, a test current on every bitline, coarse then fine sweeps for each side | margin_programmed, margin_blank |
@@ -71,7 +72,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit bench ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves.
 
-Wall time of one run while eight ran side by side on 8 cores (full run): read about 7 to 10 minutes (any XSPICE device tightens ngspice's time-step control, which made a sequencer-driven read take 22 minutes, so the read bench drives the pins from PWL sources), main about 25 minutes to write and 20 to read, late about 20 minutes, margin about 35 seconds a sample, prog about 5 minutes. A whole `signoff run` therefore takes roughly 90 minutes on 8 cores, three times the 30-minute aim; this is listed in `signoff/pending`.
+Wall time of one run in the CI run (8 runs side by side on 8 cores): main 36 to 41 minutes a corner (eight write runs of about 2.4 minutes, then a sequenced read of about 17 minutes), read 4.5 to 5.9 minutes, late 21 minutes, margin 12 seconds a sample (300 samples), prog 2.3 to 2.6 minutes. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, so the sequenced runs take three to four times as long as the PWL-driven read bench. The whole CI run took 65 minutes and 374 CPU minutes, twice the 30-minute aim; this is listed in `signoff/pending`.
 
 ## Layout of the repository
 
