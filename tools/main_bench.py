@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 ROWS, COLUMNS = 16, 8
 PROGRAM_VOLTS = 2.95
 RESISTANCE_OFF = 1e9
-LARGEST_STEPS = ("20n", "10n", "5n")
+LARGEST_STEPS = ("20n", "10n", "5n", "2n")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed", re.M)
 
