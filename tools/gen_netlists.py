@@ -111,9 +111,10 @@ def sequencer():
              ".save " + " ".join(f"trim{index}" for index in range(128)),
              "",
              "* RUN AND CHECKS",
-             "* A late VPP delays READY by vpp_delay and the VPP clamp's release, so the run ends later too.",
-             ".csparam run_end={max(4.6u, vpp_delay+3.6u)}",
-             ".csparam sample_at={max(4.6u, vpp_delay+3.6u)-50n}",
+             "* DONE rises at 3.70 us at every corner when VPP is on time. A late VPP delays READY by vpp_delay",
+             "* and the VPP clamp's release, so the run ends later too.",
+             ".csparam run_end={max(3.9u, vpp_delay+3.6u)}",
+             ".csparam sample_at={max(3.9u, vpp_delay+3.6u)-50n}",
              "",
 
              "* Each latch is held against its cell's antifuse resistance; an unknown latch sits at half",
