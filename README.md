@@ -22,7 +22,7 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 6edbfd2, which ran `make test` and so `signoff run -j 8` on the whole configuration.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit d334eb8, which ran `make test` and so `signoff run -j 8` on the whole configuration; an earlier CI run of commit 6edbfd2 gave the same figures.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner; it took 36 minutes in the CI run, with every core loaded |
+| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; it took 38 minutes beside a CI run that loaded every core |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
@@ -72,7 +72,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit bench ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves.
 
-Wall time of one run in the CI run (8 runs side by side on 8 cores): main 36 to 41 minutes a corner (eight write runs of about 2.4 minutes, then a sequenced read of about 17 minutes), read 4.5 to 5.9 minutes, late 21 minutes, margin 12 seconds a sample (300 samples), prog 2.3 to 2.6 minutes. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, so the sequenced runs take three to four times as long as the PWL-driven read bench. The whole CI run took 65 minutes and 374 CPU minutes, twice the 30-minute aim; this is listed in `signoff/pending`.
+Wall time of one run in the CI run (8 runs side by side on 8 cores, with a `make sim` beside them): main 35 to 41 minutes a corner (eight write runs of about 2.5 minutes, then a sequenced read of about 15 minutes), read 4 to 6 minutes, late 19 minutes, margin 12 seconds a sample (300 samples), prog 2 to 2.5 minutes. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, so a sequenced read takes three times as long as the PWL-driven read bench. The whole CI run took 63 minutes and 338 CPU minutes, twice the 30-minute aim; this is listed in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -11,6 +11,6 @@ Only partly found. ngspice names the first node in its own order that fails the 
 ## Fix
 
 - The release switch of vpp_clamp now sits at VPP and the long pMOS drains into the delay capacitor, so no node floats behind it. The HOLD release moves from 0.95 to 1.01 us at typical (benches/blocks/power_up.sp).
-- Each word is now written in a run of its own (power-up, then one pulse, with the antifuses of earlier words at R_ON), so a stop costs one word's run rather than the whole write. The runs keep a truncation-error tolerance of 1 and a 20 ns largest step, and main_bench.py runs a word again on 10, 5 and then 2 ns largest steps when it stops on its time step. Any other failure, or a fourth stop, fails the bench. In the CI run of commit 6edbfd2, which had only the first three grids, one of the 40 word runs (slow, word 1) needed the third.
+- Each word is now written in a run of its own (power-up, then one pulse, with the antifuses of earlier words at R_ON), so a stop costs one word's run rather than the whole write. The runs keep a truncation-error tolerance of 1 and a 20 ns largest step, and main_bench.py runs a word again on 10, 5 and then 2 ns largest steps when it stops on its time step. Any other failure, or a fourth stop, fails the bench. In the CI runs of commits 6edbfd2 and d334eb8 one of the 40 word runs (slow, word 1) needed the third.
 - Every bench keeps a relative tolerance of 1e-4. A relative tolerance of 1e-3 with a 100 pA current tolerance halved the read bench's run time at typical, with the same bits, but stopped in the supply ramp at the slow corner, and the program bench stopped at the end of its pulse at typical.
 - KLU replaced the default sparse solver for every bench. The read bench at typical gave the same bits and ran 20 % faster, and a margin sample gave the same trip currents in two thirds of the time.
