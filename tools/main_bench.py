@@ -87,7 +87,10 @@ def write_word(word, written, ron, folder, netlist, header, minutes):
                 raise
             following = LARGEST_STEPS[attempt + 1]
             print(f"main: the write of word {word} stopped on its time step; running it again with a {following} largest step")
-            copy.write_text(copy.read_text().replace(f" 0 {step} uic", f" 0 {following} uic"))
+            text = copy.read_text()
+            if f" 0 {step} uic" not in text:
+                raise BenchError(f"{copy.name} has no tran line with a {step} largest step to refine") from None
+            copy.write_text(text.replace(f" 0 {step} uic", f" 0 {following} uic"))
 
 
 def local_copy(path, folder):
