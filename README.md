@@ -38,6 +38,7 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGN
 | program_row_unselected | 2.6 V | 2.02 V at typical, 1.92 to 1.99 V elsewhere | all five | CI run |
 | program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | CI run |
 | program_thick_oxide | 3.6 V | 3.45 V at slow, 3.44 V at sf; 3.78 V at typical, 4.02 V at fast and 4.03 V at fs (unmet) | all five | CI run |
+| gate_supply_stability | 10 % | not measured: no bench yet (pending) | all five | none |
 | sequence_row_unselected (project) | 2.6 V | 2.02 V at typical, 1.92 to 1.99 V elsewhere | all five | CI run |
 | late_vpp_read (project) | 0 bits | 0: the pass that waits for READY reads the checkerboard | typical | CI run |
 | late_vpp_done (project) | 0.1 V | 0.06 uV: DONE stays low while VPP is absent | typical | CI run |
