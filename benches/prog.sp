@@ -12,12 +12,12 @@ Finbrak program bench: one bit at row 5, column 2 of a checkerboard array
 .option trtol=1
 
 * SUPPLIES
-* Both supplies ramp up in 100 ns and the pins wait 2 us for the VPP clamp to release.
-vvdd vdd_source 0 pwl(0 0 100n {vdd})
+* The run starts at the operating point with both supplies on, where the VPP clamp has released.
+vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 0.5
-vvpp vpp_source 0 pwl(0 0 100n {vpp})
+vvpp vpp_source 0 {vpp}
 rvpp vpp_source vpp 2
-vtester tester 0 pwl(0 0 100n {vdd})
+vtester tester 0 {vdd}
 
 * REFERENCE CURRENT
 * 12 uA drawn by the chip, with its own output resistance
@@ -26,12 +26,12 @@ riref iref 0 10meg
 
 * PIN DRIVERS
 * A = 5 and D = 0x04 settle first; WLEN leads STROBE by 0.5 us and outlasts it by 0.5 us.
-va0 a0_in 0 pwl(0 0 2.1u 0 2.101u {vdd} 15u {vdd} 15.001u 0)
-va2 a2_in 0 pwl(0 0 2.1u 0 2.101u {vdd} 15u {vdd} 15.001u 0)
-vd2 d2_in 0 pwl(0 0 2.1u 0 2.101u {vdd} 15u {vdd} 15.001u 0)
-vpgm pgm_in 0 pwl(0 0 2.2u 0 2.201u {vdd} 14.8u {vdd} 14.801u 0)
-vwlen wlen_in 0 pwl(0 0 2.5u 0 2.501u {vdd} 14.5u {vdd} 14.501u 0)
-vstrobe strobe_in 0 pwl(0 0 3u 0 3.001u {vdd} 14u {vdd} 14.001u 0)
+va0 a0_in 0 pwl(0 0 0.1u 0 0.101u {vdd} 13u {vdd} 13.001u 0)
+va2 a2_in 0 pwl(0 0 0.1u 0 0.101u {vdd} 13u {vdd} 13.001u 0)
+vd2 d2_in 0 pwl(0 0 0.1u 0 0.101u {vdd} 13u {vdd} 13.001u 0)
+vpgm pgm_in 0 pwl(0 0 0.2u 0 0.201u {vdd} 12.8u {vdd} 12.801u 0)
+vwlen wlen_in 0 pwl(0 0 0.5u 0 0.501u {vdd} 12.5u {vdd} 12.501u 0)
+vstrobe strobe_in 0 pwl(0 0 1u 0 1.001u {vdd} 12u {vdd} 12.001u 0)
 xba0 a0 a0_in tester 0 sg13g2_buf_4
 xba2 a2 a2_in tester 0 sg13g2_buf_4
 xbd2 d2 d2_in tester 0 sg13g2_buf_4
@@ -58,9 +58,9 @@ xloadready loadready ready tester 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 0.5n 15.3u 0 20n uic
+tran 0.5n 13.3u 0 20n
 write prog.raw
-meas tran vwp_max max v(xdut.xarray.vwp) from=3u to=14u
-meas tran selected_channel_max max v(xdut.xarray.ch5_2) from=3.5u to=13.5u
+meas tran vwp_max max v(xdut.xarray.vwp) from=1u to=12u
+meas tran selected_channel_max max v(xdut.xarray.ch5_2) from=1.5u to=11.5u
 .endc
 .end

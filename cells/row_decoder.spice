@@ -57,13 +57,14 @@ xpulse PA_N FIRE VWPHI VDD VSS rd_nor2 wn=1u wp=3u
 xpulsebuf PA PA_N VDD VSS rd_inv wn=1u wp=2u
 
 * DISCHARGE LATCH
-* PA charges an nMOS gate at once, and the rppd drains it once PA has fallen. DIS holds only while the ramp is high,
-* so it powers up cleared, with the ramp at VSS, and no reset from WLEN or PGM can cut a discharge short.
+* PA charges a MIM capacitor at once, and the rppd drains it once PA has fallen. DIS holds only while the ramp is high,
+* so it powers up cleared, with the ramp at VSS, and no reset from WLEN or PGM can cut a discharge short. An nMOS
+* capacitor here stopped ngspice with too small a time step as its gate left inversion, as at the WLEN delay.
 xdis_set DIS_RAMP PA_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 78 kOhm: 43 to 51 ns over corners
-xdis_res DIS_RAMP DIS_DRAIN VSS rppd w=0.5u l=150u
+* 160 kOhm and 420 fF
+xdis_res DIS_RAMP DIS_DRAIN VSS rppd w=0.5u l=310u
 xdis_reset DIS_DRAIN PA_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdis_cap VSS DIS_RAMP VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdis_cap DIS_RAMP VSS cap_cmim w=16.5u l=16.5u
 xdis_sense DIS_RAMP_N DIS_RAMP VDD VSS rd_inv wn=0.5u wp=2u l=0.5u
 xdis_keep DIS_KEEP DIS_RAMP_N VDD VSS rd_inv
 xdis_latch DIS_N DIS DIS_KEEP FIRE VDD VSS rd_aoi21

@@ -35,7 +35,7 @@ First review
    * - R4
      - serious
      - A main bench that writes a checkerboard needs 64 pulses, over 90 minutes a run.
-     - main writes word r bit r for r = 0 to 7, and every bench sets its largest time step. Bench CPU times are in the README.
+     - main writes two bits (rows 5 and 10, so every address pin takes both levels), each in a short run, and every bench sets its largest time step. Bench CPU times are in the README.
      - CI wall time in the README
    * - R5
      - serious

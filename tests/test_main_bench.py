@@ -9,48 +9,54 @@ sys.path.insert(0, str(ROOT / "tools"))
 import main_bench  # noqa: E402
 
 
-def clean_pulse(word):
+def clean_pulse(row, column):
     """The target held 3.1 V over the pulse, every other antifuse peaked at 2.4 V and held 1 V."""
     values = {name: (2.4 if name.startswith("peak") else 1.0) for name in main_bench.wanted()}
-    values[f"least{word}_{word}"] = 3.1
+    values[f"least{row}_{column}"] = 3.1
     return values
 
 
 def test_clean_pulse_writes_its_target_only():
-    assert main_bench.judged(3, clean_pulse(3), set()) == ({(3, 3)}, 0)
+    assert main_bench.judged((3, 6), clean_pulse(3, 6), set()) == ({(3, 6)}, 0)
 
 
 def test_target_below_program_voltage_is_a_write_error():
-    values = clean_pulse(3)
-    values["least3_3"] = 2.94
-    assert main_bench.judged(3, values, set()) == (set(), 1)
+    values = clean_pulse(3, 6)
+    values["least3_6"] = 2.94
+    assert main_bench.judged((3, 6), values, set()) == (set(), 1)
 
 
 def test_disturbed_cell_is_a_write_error_and_counts_as_written():
-    values = clean_pulse(4)
+    values = clean_pulse(4, 1)
     values["peak12_5"] = 2.96
-    assert main_bench.judged(4, values, set()) == ({(4, 4), (12, 5)}, 1)
+    assert main_bench.judged((4, 1), values, set()) == ({(4, 1), (12, 5)}, 1)
 
 
 def test_cell_written_by_an_earlier_run_is_not_judged_again():
     """Row 2's written cell sits at R_ON and sees the row's gate line; that is no disturbance."""
-    values = clean_pulse(5)
+    values = clean_pulse(5, 2)
     values["peak2_2"] = 3.3
-    assert main_bench.judged(5, values, {(2, 2)}) == ({(5, 5)}, 0)
+    assert main_bench.judged((5, 2), values, {(2, 2)}) == ({(5, 2)}, 0)
 
 
 def test_peak_of_a_target_does_not_count_as_written():
     """A target is judged by its least voltage over the pulse, not by a momentary peak."""
-    values = clean_pulse(6)
-    values["least6_6"] = 1.2
-    values["peak6_6"] = 3.5
-    assert main_bench.judged(6, values, set()) == (set(), 1)
+    values = clean_pulse(6, 0)
+    values["least6_0"] = 1.2
+    values["peak6_0"] = 3.5
+    assert main_bench.judged((6, 0), values, set()) == (set(), 1)
 
 
 def test_word_levels_set_the_address_and_one_data_bit():
-    line = main_bench.word_levels(6)
+    line = main_bench.word_levels((6, 3))
     assert "word_a0=0 word_a1=1 word_a2=1 word_a3=0" in line
-    assert "word_d6=1" in line and line.count("=1") == 3
+    assert "word_d3=1" in line and line.count("=1") == 3
+
+
+def test_targets_drive_every_address_pin_both_ways_and_each_its_own_column():
+    rows = [row for row, _ in main_bench.TARGETS]
+    assert all({row >> bit & 1 for row in rows} == {0, 1} for bit in range(4))
+    assert len({column for _, column in main_bench.TARGETS}) == len(main_bench.TARGETS)
 
 
 def test_resistances_put_r_on_only_where_written():

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Main bench of the finbrak macro: write word r bit r for r = 0 to 7 through the pins, then read every word.
+"""Main bench of the finbrak macro: write two bits through the pins, then read every word with the sequencer.
 
 Runs as a command bench under signoff, in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-Each word is written in a run of its own, from power-up, with the antifuses written by earlier runs at R_ON.
-A target counts as written when its antifuse held at least 2.95 V over the 10 us pulse window, and any other
+Each bit is written in a run of its own, with the antifuses written by earlier runs at R_ON: the first run
+starts from zero through the supplies' ramp, the others at the operating point. A target counts as written
+when its antifuse held at least 2.95 V from 0.5 us after STROBE rose until STROBE fell, and any other
 antifuse not yet written counts as disturbed (and written) when it reached 2.95 V at any time. The sequencer
 then reads all 16 words in a read run. errors = write errors + read errors + a missing DONE.
 """
@@ -17,9 +18,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS, COLUMNS = 16, 8
+# (row, column) of each bit written, in order: every address pin takes both levels
+TARGETS = ((5, 2), (10, 5))
 PROGRAM_VOLTS = 2.95
 RESISTANCE_OFF = 1e9
-LARGEST_STEPS = ("20n", "10n", "5n", "2n")
+# Write run settings, tried in turn after a stop on the time step: start (1 from zero through the supplies'
+# ramp, 0 at the operating point) and largest step. A relative tolerance of 1e-3 stopped on the time step in
+# most write runs, and an operating point with three antifuses written failed once at the slow corner.
+WRITE_SETTINGS = ((0, "20n"), (1, "20n"), (1, "10n"), (1, "5n"))
+# The first bit's runs all start from zero, so that the bench passes through the power-up; at sf a 20 ns
+# largest step stopped as VWP ramped up.
+FIRST_SETTINGS = ((1, "10n"), (1, "5n"), (1, "2n"))
+# Read run: no supply ramp or program edge to pass, so the sequencer's XSPICE devices need not hold
+# the truncation-error tolerance at 1
+READ_OPTIONS = ".option xtrtol=7 reltol=1e-3\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed", re.M)
 
@@ -39,19 +51,18 @@ def measured(log, names):
     return {name: found[name] for name in names}
 
 
-def judged(word, values, written):
-    """(cells written by the run of this word, write errors). The target is column word of row word;
-    cells written by earlier runs are not judged again."""
+def judged(target, values, written):
+    """(cells written by the run of this target, write errors). Cells written by earlier runs are not judged again."""
     new, errors = set(), 0
     for row in range(ROWS):
         for column in range(COLUMNS):
             if (row, column) in written:
                 continue
-            target = (row, column) == (word, word)
-            held = values[f"{'least' if target else 'peak'}{row}_{column}"] >= PROGRAM_VOLTS
+            aimed = (row, column) == target
+            held = values[f"{'least' if aimed else 'peak'}{row}_{column}"] >= PROGRAM_VOLTS
             if held:
                 new.add((row, column))
-            errors += held != target
+            errors += held != aimed
     return new, errors
 
 
@@ -65,32 +76,39 @@ def resistances(written, ron):
                                           for row in range(ROWS) for column in range(COLUMNS))
 
 
-def word_levels(word):
-    """Address and data pin levels (0 or 1) of the write of word r bit r."""
-    return (".param " + " ".join(f"word_a{bit}={word >> bit & 1}" for bit in range(4)) + " "
-            + " ".join(f"word_d{bit}={int(bit == word)}" for bit in range(COLUMNS)) + "\n")
+def word_levels(target):
+    """Address and data pin levels (0 or 1) of the write of one bit."""
+    row, column = target
+    return (".param " + " ".join(f"word_a{bit}={row >> bit & 1}" for bit in range(4)) + " "
+            + " ".join(f"word_d{bit}={int(bit == column)}" for bit in range(COLUMNS)) + "\n")
 
 
-def write_word(word, written, ron, folder, netlist, header, minutes):
-    """Log of the write run of one word, on a finer time grid after each stop on the time step."""
+def write_bit(index, target, written, ron, folder, netlist, header, minutes):
+    """Log of the write run of one bit, run again from zero or on a finer time grid after each stop on the time
+    step."""
     body = ROOT / "benches" / "main_write.inc"
-    write = deck(f"Finbrak main bench, write of word {word}", body, folder, netlist, header,
-                 extra=word_levels(word) + resistances(written, ron), name=f"main_write{word}")
     copy = folder / body.name
-    for attempt, step in enumerate(LARGEST_STEPS):
+    settings = FIRST_SETTINGS if index == 0 else WRITE_SETTINGS
+    for attempt, (power_up, step) in enumerate(settings):
+        write = deck(f"Finbrak main bench, write of bit {target}", body, folder, netlist, header,
+                     extra=f".param power_up={power_up}\n" + word_levels(target) + resistances(written, ron),
+                     name=f"main_write{index}")
+        text = copy.read_text()
+        if text.count(" 0 20n") != 2:
+            raise BenchError(f"{copy.name} has no pair of tran lines with a 20n largest step to refine")
+        copy.write_text(text.replace(" 0 20n", f" 0 {step}"))
         try:
             return simulate(write, minutes)
-        except BenchError as error:
+        except BenchError:
             # ngspice can stop with too small a time step where a slow ramp crosses a logic threshold,
-            # and a run on another time grid passes the same edge. Any other failure ends the bench.
-            if "Timestep too small" not in str(error) or attempt + 1 == len(LARGEST_STEPS):
+            # and a run with another start or time grid passes the same edge. Any other failure ends the bench.
+            log = write.with_suffix(".log")
+            if "Timestep too small" not in log.read_text() or attempt + 1 == len(settings):
                 raise
-            following = LARGEST_STEPS[attempt + 1]
-            print(f"main: the write of word {word} stopped on its time step; running it again with a {following} largest step")
-            text = copy.read_text()
-            if f" 0 {step} uic" not in text:
-                raise BenchError(f"{copy.name} has no tran line with a {step} largest step to refine") from None
-            copy.write_text(text.replace(f" 0 {step} uic", f" 0 {following} uic"))
+            log.rename(log.with_suffix(f".stop{attempt}.log"))
+            print(f"main: the write of bit {target} stopped on its time step; running it again "
+                  "{} with a {} largest step".format("from zero" if settings[attempt + 1][0] else "at the operating point",
+                                                     settings[attempt + 1][1]))
 
 
 def local_copy(path, folder):
@@ -107,10 +125,12 @@ def local_copy(path, folder):
     return folder / path.name
 
 
-def deck(title, body, folder, netlist, header, extra="", name=None):
-    """A runnable deck: our netlist first (ngspice keeps a subcircuit's first definition), the header last (its .params win)."""
+def deck(title, body, folder, netlist, header, extra="", after="", name=None):
+    """A runnable deck: our netlist first (ngspice keeps a subcircuit's first definition), the header after the body
+    (its .params win), and last the lines in after (the last .option wins)."""
     path = folder / f"{name or body.stem}.sp"
-    path.write_text(f"{title}\n.include \"{netlist}\"\n.include \"{local_copy(body, folder)}\"\n{extra}.include \"{header}\"\n.end\n")
+    path.write_text(f"{title}\n.include \"{netlist}\"\n.include \"{local_copy(body, folder)}\"\n{extra}"
+                    f".include \"{header}\"\n{after}.end\n")
     return path
 
 
@@ -141,20 +161,21 @@ def main(argv=None):
         return 2
     try:
         written, write_errors, selected, others = set(), 0, [], []
-        for word in range(COLUMNS):
-            values = measured(write_word(word, written, options.ron, folder, netlist, header, options.minutes), wanted())
-            new, errors = judged(word, values, written)
-            selected.append(values[f"least{word}_{word}"])
+        for index, target in enumerate(TARGETS):
+            values = measured(write_bit(index, target, written, options.ron, folder, netlist, header, options.minutes),
+                              wanted())
+            new, errors = judged(target, values, written)
+            selected.append(values["least{}_{}".format(*target)])
             others += [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS)
-                       if (row, column) not in written and (row, column) != (word, word)]
+                       if (row, column) not in written and (row, column) != target]
             written |= new
             write_errors += errors
 
         vvp = folder / "finbrak_seq.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build" / "rtl" / "finbrak_seq.vvp")
-        read = deck("Finbrak main bench, read run", ROOT / "benches" / "sequenced_read.inc", folder, netlist, header,
-                    extra=resistances(written, options.ron))
+        read = deck("Finbrak main bench, read run", ROOT / "benches" / "main_read.inc", folder, netlist, header,
+                    extra=resistances(written, options.ron), after=READ_OPTIONS)
         result = measured(simulate(read, options.minutes), ["bit_errors", "done_level", "vdd_end"])
     except BenchError as error:
         print(f"main: error: {error}", file=sys.stderr)

@@ -64,11 +64,11 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | bench | what it does | rows |
 |---|---|---|
-| main | writes word r bit r (r = 0 to 7) through the program pins, each word in a run of its own from power-up with the antifuses of earlier words at R_ON; a target is written when its antifuse held 2.95 V over the pulse, and any other antifuse that reached 2.95 V counts as disturbed. The sequencer under d_cosim then reads all 16 words into its latches in a read run; errors = write errors + read errors + a missing DONE | main_typical, main |
-| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array; bit errors, access time (tools/access.py) and mean supply current | read_pattern, access, supply_current, stretch_ron_200k |
-| late | as the main bench's read run, with VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
+| main | writes two bits (row 5 column 2, then row 10 column 5) through the program pins with 1.5 us pulses, each in a run of its own with the antifuses of earlier bits at R_ON. The first run starts from zero through the supplies' ramp and the others at the operating point. A target is written when its antifuse held 2.95 V over the pulse, and any other antifuse that reached 2.95 V counts as disturbed. The sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
+| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py) and mean supply current | read_pattern, access, supply_current, stretch_ron_200k |
+| late | as the main bench's read run, with VDD on and VPP off at the operating point, VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
 | margin | the array alone in DC with row 5 selected, a test current on every bitline, coarse then fine sweeps for each side | margin_programmed, margin_blank |
-| prog | one bit (row 5, column 2) programmed in a checkerboard; tools/stress.py reads every device's terminals | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected |
+| prog | one bit (row 5, column 2) programmed with a 10 us pulse in a checkerboard, from the operating point; tools/stress.py reads every device's terminals | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected |
 | logic | the sequencer's Icarus testbench, reset test only | logic_reset |
 
 Every whole-circuit bench ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves.
