@@ -26,7 +26,7 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGN
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| main_typical | 0 bits | 0 (2 bits written, 16 words read) | typical | CI run |
+| main_typical | 0 bits | 0 (2 bits written, 16 words read; the plan's 8 bits are listed in `signoff/pending`) | typical | CI run |
 | main | 0 bits | 0 at every corner, with no write run stopped on its time step | all five | CI run |
 | read_pattern | 0 bits | 0 for both patterns | all five | CI run |
 | access | 25 ns | 3.69 ns at -40 C, 3.92 ns at 125 C, read from the operating point | slow, 1.08 V | CI run (tools/access.py) |
