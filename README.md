@@ -22,7 +22,7 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 5da44a4, which ran `make test` and so `signoff run -j 8` on the whole configuration.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 5da44a4, which ran `make test` and so `signoff run -j 8` on the whole configuration. A second CI run, of commit c554604 (the same benches and circuits, with README and pending edits), gave the same figures.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 The main bench's first write run ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves. Every other whole-circuit run starts at the operating point, where the clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the reads use (doc/failures/ci-time-on-two-cores.md). A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-Wall time of one run in the CI run (8 runs side by side on 8 cores), which is its CPU time since each ngspice run has one thread: main 9 to 10 minutes a corner (two write runs of 2 to 3 minutes, then a sequenced read of about 4.5 minutes), read 2.4 to 2.9 minutes (17 runs), late 6.6 minutes, margin 3.4 to 10.5 seconds a sample (300 samples, 30 minutes in all), prog 2.3 to 2.5 minutes (5 runs, and 5 more for the planted fault, 134 s of wall time). The whole `.ci/run` took 25.5 minutes and 150 CPU minutes (8917 s user and 65 s system time of all its processes). On two cores this is about 75 minutes, an estimate that has not been run.
+Wall time of one run in the CI run (8 runs side by side on 8 cores), which is its CPU time since each ngspice run has one thread: main 9 to 10 minutes a corner (two write runs of 2 to 3 minutes, then a sequenced read of about 4.5 minutes), read 2.4 to 2.9 minutes (17 runs), late 6.6 minutes, margin 3.4 to 10.5 seconds a sample (300 samples, 30 minutes in all), prog 2.3 to 2.5 minutes (5 runs, and 5 more for the planted fault, 134 s of wall time). The whole `.ci/run` took 25.5 minutes and 150 CPU minutes (8917 s user and 65 s system time of all its processes), and 22.7 minutes and 132 CPU minutes in the second run, where main took 7.8 to 8.7 minutes a corner. On two cores this is about 70 to 75 minutes, an estimate that has not been run.
 
 ## Layout of the repository
 

@@ -59,7 +59,7 @@ A, D and WLEN must be stable at least 100 ns before STROBE rises, and VDD must s
 The interlock, in the row_decoder block:
 - FIRE = PGM and WLEN and STROBE and exactly one D bit and WLEN delayed. The delay (at least 100 ns at every corner, on the rising edge of WLEN only) lets the unselected channel nodes of the row precharge before the gate line rises, whatever the order of the pins.
 - PA (pulse active) = FIRE or VWPHI.
-- DIS (discharge) is set by FIRE and cleared a fixed delay after PA falls (at least 20 ns at every corner, long enough to empty the row; 43 to 51 ns in the block bench). It powers up cleared. While PA or DIS is high, the address and D latches stay closed, and the latched row stays on (WL and gate line) whatever WLEN, PGM or A do.
+- DIS (discharge) is set by FIRE and cleared a fixed delay after PA falls (at least 20 ns at every corner, long enough to empty the row; 54 ns at typical in the block bench, with a MIM capacitor timing the ramp). It powers up cleared. While PA or DIS is high, the address and D latches stay closed, and the latched row stays on (WL and gate line) whatever WLEN, PGM or A do.
 - ROWON\<r\> = latched row select and (WLEN or PA or DIS). WL\<r\> follows ROWON\<r\>.
 - Column control, while PGM or DIS is high: while PA is high, a bitline is pulled low only for the single latched D bit, and every other bitline is driven to VDD (several D bits inhibit every column). While PA is low and DIS is high, every bitline is pulled low. Otherwise a bitline is pulled low if its D bit is set, and driven to VDD if not.
 - PGM and STROBE have weak pull-downs.
