@@ -256,7 +256,7 @@ def read_pins():
              ".param pattern=0 ron=50e3", ".param vdd=1.2 vpp=3.3", "",
              "* SUPPLIES",
              "* The run starts at the operating point with both supplies on, where the VPP clamp has released",
-             "* and READY is high, as long after power-up. The power-up is the main and late benches' part.",
+             "* and READY is high, as long after power-up. The main bench's first write run holds the power-up.",
              *STEADY_SUPPLIES,
              "* TOLERANCE",
              "* The project's relative tolerance of 1e-4 doubles this run's time points; with no supply ramp",
