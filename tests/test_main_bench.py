@@ -81,3 +81,34 @@ def test_outside_signoff_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "main_bench.py")], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path)
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+
+
+def fake_runs(monkeypatch, logs):
+    """simulate() replaced by runs that print the given logs in turn; a log with 'Timestep' fails its run."""
+    calls = []
+
+    def simulate(path, minutes):
+        log = logs[len(calls)]
+        calls.append(path.read_text())
+        path.with_suffix(".log").write_text(log)
+        if "Timestep" in log or log == "timeout":
+            raise main_bench.BenchError(f"{path.name} failed", "" if log == "timeout" else log)
+        return log
+
+    monkeypatch.setattr(main_bench, "simulate", simulate)
+    return calls
+
+
+def test_write_stopped_on_its_time_step_runs_again_from_zero(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["Timestep too small; trouble with node vdd", "written"])
+    log = main_bench.write_bit(1, (10, 5), {(5, 2)}, 50e3, tmp_path, "net.spice", "head.spice", 1)
+    assert log == "written" and len(calls) == 2
+    assert ".param power_up=0" in calls[0] and ".param power_up=1" in calls[1]
+    assert (tmp_path / "main_write1.stop0.log").is_file()
+
+
+def test_write_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["timeout", "written"])
+    with pytest.raises(main_bench.BenchError):
+        main_bench.write_bit(1, (10, 5), set(), 50e3, tmp_path, "net.spice", "head.spice", 1)
+    assert len(calls) == 1

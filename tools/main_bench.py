@@ -37,7 +37,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 
 
 class BenchError(Exception):
-    pass
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log  # what ngspice printed, where it ran
 
 
 def measured(log, names):
@@ -99,12 +101,12 @@ def write_bit(index, target, written, ron, folder, netlist, header, minutes):
         copy.write_text(text.replace(" 0 20n", f" 0 {step}"))
         try:
             return simulate(write, minutes)
-        except BenchError:
+        except BenchError as error:
             # ngspice can stop with too small a time step where a slow ramp crosses a logic threshold,
             # and a run with another start or time grid passes the same edge. Any other failure ends the bench.
-            log = write.with_suffix(".log")
-            if "Timestep too small" not in log.read_text() or attempt + 1 == len(settings):
+            if "Timestep too small" not in error.log or attempt + 1 == len(settings):
                 raise
+            log = write.with_suffix(".log")
             log.rename(log.with_suffix(f".stop{attempt}.log"))
             print(f"main: the write of bit {target} stopped on its time step; running it again "
                   "{} with a {} largest step".format("from zero" if settings[attempt + 1][0] else "at the operating point",
@@ -144,7 +146,8 @@ def simulate(path, minutes):
     path.with_suffix(".log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
         line = ERROR.search(log)
-        raise BenchError(f"{path.name} failed: {line[0] if line else f'exit code {done.returncode}'}; see {path.with_suffix('.log')}")
+        raise BenchError(f"{path.name} failed: {line[0] if line else f'exit code {done.returncode}'}; see {path.with_suffix('.log')}",
+                         log)
     return log
 
 
