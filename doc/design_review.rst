@@ -35,7 +35,7 @@ First review
    * - R4
      - serious
      - A main bench that writes a checkerboard needs 64 pulses, over 90 minutes a run.
-     - main writes two bits (rows 5 and 10, so every address pin takes both levels), each in a short run, and every bench sets its largest time step. Bench CPU times are in the README.
+     - main writes word r bit r for r = 0 to 7, each bit in a short run of its own from the operating point with 1.5 us pulses, the eight runs side by side; the prog bench holds the 10 us pulse. Every bench sets its largest time step. Bench CPU times are in the README.
      - CI wall time in the README
    * - R5
      - serious

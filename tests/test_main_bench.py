@@ -9,42 +9,65 @@ sys.path.insert(0, str(ROOT / "tools"))
 import main_bench  # noqa: E402
 
 
-def clean_pulse(row, column):
-    """The target held 3.1 V over the pulse, every other antifuse peaked at 2.4 V and held 1 V."""
-    values = {name: (2.4 if name.startswith("peak") else 1.0) for name in main_bench.wanted()}
-    values[f"least{row}_{column}"] = 3.1
+def clean_run(targets):
+    """Every target held 3.1 V over its pulse, and every antifuse peaked at 2.4 V (the targets at 3.3 V)."""
+    values = {f"peak{row}_{column}": 2.4 for row in range(16) for column in range(8)}
+    for row, column in targets:
+        values[f"least{row}_{column}"] = 3.1
+        values[f"peak{row}_{column}"] = 3.3
     return values
 
 
-def test_clean_pulse_writes_its_target_only():
-    assert main_bench.judged((3, 6), clean_pulse(3, 6), set()) == ({(3, 6)}, 0)
+def test_clean_run_writes_its_targets_only():
+    targets = ((3, 6), (9, 1))
+    assert main_bench.judged(targets, clean_run(targets)) == ({(3, 6), (9, 1)}, 0)
 
 
 def test_target_below_program_voltage_is_a_write_error():
-    values = clean_pulse(3, 6)
-    values["least3_6"] = 2.94
-    assert main_bench.judged((3, 6), values, set()) == (set(), 1)
+    targets = ((3, 6), (9, 1))
+    values = clean_run(targets)
+    values["least9_1"] = 2.94
+    assert main_bench.judged(targets, values) == ({(3, 6)}, 1)
 
 
 def test_disturbed_cell_is_a_write_error_and_counts_as_written():
-    values = clean_pulse(4, 1)
+    targets = ((4, 1),)
+    values = clean_run(targets)
     values["peak12_5"] = 2.96
-    assert main_bench.judged((4, 1), values, set()) == ({(4, 1), (12, 5)}, 1)
-
-
-def test_cell_written_by_an_earlier_run_is_not_judged_again():
-    """Row 2's written cell sits at R_ON and sees the row's gate line; that is no disturbance."""
-    values = clean_pulse(5, 2)
-    values["peak2_2"] = 3.3
-    assert main_bench.judged((5, 2), values, {(2, 2)}) == ({(5, 2)}, 0)
+    assert main_bench.judged(targets, values) == ({(4, 1), (12, 5)}, 1)
 
 
 def test_peak_of_a_target_does_not_count_as_written():
-    """A target is judged by its least voltage over the pulse, not by a momentary peak."""
-    values = clean_pulse(6, 0)
+    """A target is judged by its least voltage over its pulse, not by a momentary peak."""
+    targets = ((6, 0),)
+    values = clean_run(targets)
     values["least6_0"] = 1.2
     values["peak6_0"] = 3.5
-    assert main_bench.judged((6, 0), values, set()) == (set(), 1)
+    assert main_bench.judged(targets, values) == (set(), 1)
+
+
+def one_run(target, least, peaks):
+    values = {f"peak{row}_{column}": 1.0 for row in range(16) for column in range(8)}
+    values.update(peaks)
+    values["least{}_{}".format(*target)] = least
+    return values
+
+
+def test_combined_takes_each_peak_from_any_run_in_either_order():
+    first = one_run((0, 0), 3.2, {"peak9_4": 2.96})
+    second = one_run((1, 1), 3.1, {"peak9_4": 2.5})
+    for runs, targets in (([first, second], ((0, 0), (1, 1))), ([second, first], ((1, 1), (0, 0)))):
+        values = main_bench.combined(targets, runs)
+        assert values["peak9_4"] == 2.96 and values["peak3_3"] == 1.0
+
+
+def test_combined_takes_each_least_from_its_own_run_only():
+    """Word 1's run has target 0's antifuse near 0 V; target 0 keeps the 3.2 V of its own pulse."""
+    first = one_run((0, 0), 3.2, {})
+    second = one_run((1, 1), 2.9, {})
+    values = main_bench.combined(((0, 0), (1, 1)), [first, second])
+    assert values["least0_0"] == 3.2 and values["least1_1"] == 2.9
+    assert main_bench.judged(((0, 0), (1, 1)), values) == ({(0, 0)}, 1)
 
 
 def test_word_levels_set_the_address_and_one_data_bit():
@@ -53,10 +76,17 @@ def test_word_levels_set_the_address_and_one_data_bit():
     assert "word_d3=1" in line and line.count("=1") == 3
 
 
-def test_targets_drive_every_address_pin_both_ways_and_each_its_own_column():
-    rows = [row for row, _ in main_bench.TARGETS]
-    assert all({row >> bit & 1 for row in rows} == {0, 1} for bit in range(4))
-    assert len({column for _, column in main_bench.TARGETS}) == len(main_bench.TARGETS)
+def test_targets_are_word_r_bit_r_each_on_its_own_row_and_column():
+    assert main_bench.TARGETS == tuple((word, word) for word in range(8))
+    assert len({row for row, _ in main_bench.TARGETS}) == len({column for _, column in main_bench.TARGETS}) == 8
+
+
+def test_analysis_judges_the_target_over_its_pulse():
+    """STROBE is high from 0.6 to 2.1 us; the run ends at 3.1 us, 0.3 us after A, D and PGM fall."""
+    text = main_bench.analysis((6, 3), "20n")
+    assert "tran 1n 3.1u 0 20n\n" in text
+    assert "meas tran least6_3 min oxide6_3 from=1.1u to=2.1u" in text
+    assert text.count("meas tran peak") == 128 and text.count("meas tran least") == 1
 
 
 def test_resistances_put_r_on_only_where_written():
@@ -99,16 +129,25 @@ def fake_runs(monkeypatch, logs):
     return calls
 
 
-def test_write_stopped_on_its_time_step_runs_again_from_zero(tmp_path, monkeypatch):
+def test_write_stopped_on_its_time_step_runs_again_on_the_next_settings(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, ["Timestep too small; trouble with node vdd", "written"])
-    log = main_bench.write_bit(1, (10, 5), {(5, 2)}, 50e3, tmp_path, "net.spice", "head.spice", 1)
+    log = main_bench.write_bit(1, (1, 1), tmp_path, "net.spice", "head.spice", 1)
     assert log == "written" and len(calls) == 2
-    assert ".param power_up=0" in calls[0] and ".param power_up=1" in calls[1]
+    first, second = main_bench.WRITE_SETTINGS[:2]
+    assert first[0] + ".control\ntran 1n 3.1u 0 " + first[1] + "\n" in calls[0]
+    assert second[0] + ".control\ntran 1n 3.1u 0 " + second[1] + "\n" in calls[1]
     assert (tmp_path / "main_write1.stop0.log").is_file()
 
 
 def test_write_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, ["timeout", "written"])
     with pytest.raises(main_bench.BenchError):
-        main_bench.write_bit(1, (10, 5), set(), 50e3, tmp_path, "net.spice", "head.spice", 1)
+        main_bench.write_bit(1, (1, 1), tmp_path, "net.spice", "head.spice", 1)
     assert len(calls) == 1
+
+
+def test_write_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["Timestep too small"] * len(main_bench.WRITE_SETTINGS))
+    with pytest.raises(main_bench.BenchError):
+        main_bench.write_bit(1, (1, 1), tmp_path, "net.spice", "head.spice", 1)
+    assert len(calls) == len(main_bench.WRITE_SETTINGS)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Main bench of the finbrak macro: write two bits through the pins, then read every word with the sequencer.
+"""Main bench of the finbrak macro: write word r bit r for r = 0 to 7 through the pins, then read every word with
+the sequencer.
 
 Runs as a command bench under signoff, in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-Each bit is written in a run of its own, with the antifuses written by earlier runs at R_ON: the first run
-starts from zero through the supplies' ramp, the others at the operating point. A target counts as written
-when its antifuse held at least 2.95 V from 0.5 us after STROBE rose until STROBE fell, and any other
-antifuse not yet written counts as disturbed (and written) when it reached 2.95 V at any time. The sequencer
-then reads all 16 words in a read run. errors = write errors + read errors + a missing DONE.
+Each bit is written in a run of its own from the operating point, with every antifuse at R_OFF; the eight runs go
+side by side. A target counts as written when its antifuse held at least 2.95 V from 0.5 us after STROBE rose
+until STROBE fell, and any other antifuse counts as disturbed (and written) when it reached 2.95 V at any time in
+any run. The written antifuses are then set to R_ON, and the sequencer reads all 16 words in a read run.
+errors = write errors + read errors + a missing DONE.
 """
 
 import argparse
@@ -14,21 +15,26 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_netlists import write_window  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS, COLUMNS = 16, 8
-# (row, column) of each bit written, in order: every address pin takes both levels
-TARGETS = ((5, 2), (10, 5))
+# (row, column) of the bit written in each word: word r bit r
+TARGETS = tuple((word, word) for word in range(8))
 PROGRAM_VOLTS = 2.95
 RESISTANCE_OFF = 1e9
-# Write run settings, tried in turn after a stop on the time step: start (1 from zero through the supplies'
-# ramp, 0 at the operating point) and largest step. A relative tolerance of 1e-3 stopped on the time step in
-# most write runs, and an operating point with three antifuses written failed once at the slow corner.
-WRITE_SETTINGS = ((0, "20n"), (1, "20n"), (1, "10n"), (1, "5n"))
-# The first bit's runs all start from zero, so that the bench passes through the power-up; at sf a 20 ns
-# largest step stopped as VWP ramped up.
-FIRST_SETTINGS = ((1, "10n"), (1, "5n"), (1, "2n"))
+# Write run settings, tried in turn after a stop on the time step: options placed after the header, and the largest
+# step. The 1 TOhm shunts give the nodes that only reverse junctions and off channels touch a path to ground, where
+# the matrix was found singular. A run that stops where VWP falls back after the pulse mostly passes on another
+# time grid (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting.
+LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12\n"
+WRITE_SETTINGS = ((LOOSE, "20n"), (LOOSE, "7n"), (LOOSE, "13n"), (LOOSE, "4n"),
+                  (".option trtol=1 reltol=1e-4 rshunt=1e12\n", "10n"))
 # Read run: no supply ramp or program edge to pass, so the sequencer's XSPICE devices need not hold
 # the truncation-error tolerance at 1
 READ_OPTIONS = ".option xtrtol=7 reltol=1e-3\n"
@@ -53,23 +59,33 @@ def measured(log, names):
     return {name: found[name] for name in names}
 
 
-def judged(target, values, written):
-    """(cells written by the run of this target, write errors). Cells written by earlier runs are not judged again."""
-    new, errors = set(), 0
+def combined(targets, runs):
+    """One set of figures from the write runs, runs[k] being the run of targets[k]: each target's least voltage over
+    its own pulse, and every other antifuse's peak over all runs."""
+    values = {f"peak{row}_{column}": max(run[f"peak{row}_{column}"] for run in runs)
+              for row in range(ROWS) for column in range(COLUMNS)}
+    for (row, column), run in zip(targets, runs):
+        values[f"least{row}_{column}"] = run[f"least{row}_{column}"]
+    return values
+
+
+def judged(targets, values):
+    """(cells written, write errors): each target by its least voltage over its own pulse, every other cell by its
+    peak."""
+    written, errors = set(), 0
     for row in range(ROWS):
         for column in range(COLUMNS):
-            if (row, column) in written:
-                continue
-            aimed = (row, column) == target
+            aimed = (row, column) in targets
             held = values[f"{'least' if aimed else 'peak'}{row}_{column}"] >= PROGRAM_VOLTS
             if held:
-                new.add((row, column))
+                written.add((row, column))
             errors += held != aimed
-    return new, errors
+    return written, errors
 
 
-def wanted():
-    return [f"{kind}{row}_{column}" for kind in ("peak", "least") for row in range(ROWS) for column in range(COLUMNS)]
+def wanted(target):
+    """Names of a write run's figures: every antifuse's peak and the target's least."""
+    return [f"peak{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)] + ["least{}_{}".format(*target)]
 
 
 def resistances(written, ron):
@@ -85,32 +101,45 @@ def word_levels(target):
             + " ".join(f"word_d{bit}={int(bit == column)}" for bit in range(COLUMNS)) + "\n")
 
 
-def write_bit(index, target, written, ron, folder, netlist, header, minutes):
-    """Log of the write run of one bit, run again from zero or on a finer time grid after each stop on the time
-    step."""
+def analysis(target, step):
+    """A write run's control block: the transient from the operating point, every antifuse's peak oxide voltage and
+    the target's least from 0.5 us after STROBE rose until it fell."""
+    _, rise, fall, end = write_window()
+    lines = [".control", f"tran 1n {end:g}u 0 {step}"]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            lines += [f"let oxide{row}_{column} = abs(v(xdut.xarray.wp{row}) - v(xdut.xarray.ch{row}_{column}))",
+                      f"meas tran peak{row}_{column} max oxide{row}_{column}"]
+    lines.append("meas tran least{0}_{1} min oxide{0}_{1} from={2:g}u to={3:g}u".format(*target, rise + 0.5, fall))
+    return "\n".join(lines + [".endc", ""])
+
+
+def write_bit(index, target, folder, netlist, header, minutes):
+    """Log of the write run of one bit, run again with the next settings after each stop on the time step."""
     body = ROOT / "benches" / "main_write.inc"
-    copy = folder / body.name
-    settings = FIRST_SETTINGS if index == 0 else WRITE_SETTINGS
-    for attempt, (power_up, step) in enumerate(settings):
+    for attempt, (options, step) in enumerate(WRITE_SETTINGS):
         write = deck(f"Finbrak main bench, write of bit {target}", body, folder, netlist, header,
-                     extra=f".param power_up={power_up}\n" + word_levels(target) + resistances(written, ron),
-                     name=f"main_write{index}")
-        text = copy.read_text()
-        if text.count(" 0 20n") != 2:
-            raise BenchError(f"{copy.name} has no pair of tran lines with a 20n largest step to refine")
-        copy.write_text(text.replace(" 0 20n", f" 0 {step}"))
+                     extra=word_levels(target), after=options + analysis(target, step), name=f"main_write{index}")
         try:
             return simulate(write, minutes)
         except BenchError as error:
-            # ngspice can stop with too small a time step where a slow ramp crosses a logic threshold,
-            # and a run with another start or time grid passes the same edge. Any other failure ends the bench.
-            if "Timestep too small" not in error.log or attempt + 1 == len(settings):
+            # ngspice can stop with too small a time step where a slow ramp crosses a logic threshold, and a run
+            # on another time grid passes the same edge. Any other failure ends the bench.
+            if "Timestep too small" not in error.log or attempt + 1 == len(WRITE_SETTINGS):
                 raise
             log = write.with_suffix(".log")
             log.rename(log.with_suffix(f".stop{attempt}.log"))
-            print(f"main: the write of bit {target} stopped on its time step; running it again "
-                  "{} with a {} largest step".format("from zero" if settings[attempt + 1][0] else "at the operating point",
-                                                     settings[attempt + 1][1]))
+            options, step = WRITE_SETTINGS[attempt + 1]
+            print(f"main: the write of bit {target} stopped on its time step; running it again with "
+                  f"{options.replace('.option ', '').strip()} and a {step} largest step")
+
+
+def write_all(targets, folder, netlist, header, minutes, workers):
+    """Figures of every target's write run, the runs side by side."""
+    def one(index):
+        return measured(write_bit(index, targets[index], folder, netlist, header, minutes), wanted(targets[index]))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, range(len(targets))))
 
 
 def local_copy(path, folder):
@@ -123,7 +152,10 @@ def local_copy(path, folder):
         text = text.replace(f".include {name}", f'.include "{ROOT / "benches" / name}"')
     if ".include sequencer.inc" in text:
         text = text.replace(".include sequencer.inc", f'.include "{local_copy(ROOT / "benches" / "sequencer.inc", folder)}"')
-    (folder / path.name).write_text(text)
+    # written under a name of its own and then renamed, since runs side by side copy the same file
+    part = folder / f"{path.name}.{threading.get_ident()}"
+    part.write_text(text)
+    os.replace(part, folder / path.name)
     return folder / path.name
 
 
@@ -155,6 +187,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--ron", type=float, default=50e3, help="R_ON of a written cell, Ohm")
     parser.add_argument("--minutes", type=float, default=30, help="limit of each ngspice run")
+    parser.add_argument("--workers", type=int, default=min(len(TARGETS), len(os.sched_getaffinity(0))),
+                        help="write runs side by side")
     options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -163,16 +197,11 @@ def main(argv=None):
         print(f"main: error: {missing} is not set; run this bench under signoff", file=sys.stderr)
         return 2
     try:
-        written, write_errors, selected, others = set(), 0, [], []
-        for index, target in enumerate(TARGETS):
-            values = measured(write_bit(index, target, written, options.ron, folder, netlist, header, options.minutes),
-                              wanted())
-            new, errors = judged(target, values, written)
-            selected.append(values["least{}_{}".format(*target)])
-            others += [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS)
-                       if (row, column) not in written and (row, column) != target]
-            written |= new
-            write_errors += errors
+        values = combined(TARGETS, write_all(TARGETS, folder, netlist, header, options.minutes, options.workers))
+        written, write_errors = judged(TARGETS, values)
+        selected = [values["least{}_{}".format(*target)] for target in TARGETS]
+        others = [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS)
+                  if (row, column) not in TARGETS]
 
         vvp = folder / "finbrak_seq.vvp"
         vvp.unlink(missing_ok=True)

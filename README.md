@@ -52,7 +52,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 2 bits through the pins, read all 16 words) at the typical corner and prints its rows; its run took 9 minutes in the CI run |
+| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; its run took 7.8 minutes, beside the same bench at two other corners |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
@@ -64,14 +64,14 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | bench | what it does | rows |
 |---|---|---|
-| main | writes two bits (row 5 column 2, then row 10 column 5) through the program pins with 1.5 us pulses, each in a run of its own with the antifuses of earlier bits at R_ON. The first run starts from zero through the supplies' ramp and the others at the operating point. A target is written when its antifuse held 2.95 V over the pulse, and any other antifuse that reached 2.95 V counts as disturbed. The sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
+| main | writes word r bit r for r = 0 to 7 through the program pins with 1.5 us pulses, each bit in a run of its own from the operating point with every antifuse at R_OFF, the eight runs side by side. A target is written when its antifuse held 2.95 V over its pulse, and any other antifuse that reached 2.95 V in any run counts as disturbed. The written antifuses are set to R_ON, and the sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
 | read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py) and mean supply current | read_pattern, access, supply_current, stretch_ron_200k |
 | late | as the main bench's read run, with VDD on and VPP off at the operating point, VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
 | margin | the array alone in DC with row 5 selected and its own test current on every bitline; one DC analysis, paused after each point, steps each column's current up until its output switches and then halves the bracket to 16 nA, for each side | margin_programmed, margin_blank |
 | prog | one bit (row 5, column 2) programmed with a 10 us pulse in a checkerboard, from the operating point; tools/stress.py reads every device's terminals | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected |
 | logic | the sequencer's Icarus testbench, reset test only | logic_reset |
 
-The main bench's first write run ramps both supplies up in 100 ns and waits 2 us for the VPP clamp to release before the first pin moves. Every other whole-circuit run starts at the operating point, where the clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the reads use (doc/failures/ci-time-on-two-cores.md). A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
+Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated only by the block bench benches/blocks/power_up.sp. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
 Wall time of one run in the CI run (8 runs side by side on 8 cores), which is its CPU time since each ngspice run has one thread: main 9 to 10 minutes a corner (two write runs of 2 to 3 minutes, then a sequenced read of about 4.5 minutes), read 2.4 to 2.9 minutes (17 runs), late 6.6 minutes, margin 3.4 to 10.5 seconds a sample (300 samples, 30 minutes in all), prog 2.3 to 2.5 minutes (5 runs, and 5 more for the planted fault, 134 s of wall time). The whole `.ci/run` took 25.5 minutes and 150 CPU minutes (8917 s user and 65 s system time of all its processes), and 22.7 minutes and 132 CPU minutes in the second run, where main took 7.8 to 8.7 minutes a corner. On two cores this is about 70 to 75 minutes, an estimate that has not been run.
 

@@ -13,4 +13,5 @@ The benches spent their time in three places. The main bench wrote eight words, 
 - The main bench writes two bits (row 5 column 2 and row 10 column 5) with 1.5 us pulses instead of eight with 11 us pulses, and reads at the operating point with the default truncation-error tolerance and a relative tolerance of 1e-3. The prog bench still holds the full 10 us pulse at every corner.
 - The read, prog and late benches start at the operating point with both supplies on (VPP off for the late bench), since the power-up is the first write run's part. The read bench and the late bench use a relative tolerance of 1e-3.
 - The discharge latch's nMOS capacitor, which stopped write runs at a relative tolerance of 1e-3, is a MIM capacitor (write-run-time-step.md).
+- Later the main bench went back to eight bits, word r bit r for r = 0 to 7: each bit is written in a run of its own from the operating point, with ideal supply sources, the default truncation-error tolerance and a relative tolerance of 1e-3, and the eight runs go side by side (write-run-time-step.md). The main bench then no longer passes through the power-up.
 - The margin bench solves one operating point a run instead of four. A single DC analysis pauses after every point, each column's test current is altered on its own, and the eight trip points are bracketed and halved to 16 nA together. Over 25 runs at every corner, with mismatch, it took 0.375 of the CPU time of the swept deck, and its figures stayed within 0.03 uA of the swept ones.
