@@ -22,12 +22,12 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 5da44a4, which ran `make test` and so `signoff run -j 8` on the whole configuration. A second CI run, of commit c554604 (the same benches and circuits, with README and pending edits), gave the same figures.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 3218fe1, which ran `make test` and so `signoff run -j 8` on the whole configuration.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| main_typical | 0 bits | 0 (2 bits written, 16 words read; the plan's 8 bits are listed in `signoff/pending`) | typical | CI run |
-| main | 0 bits | 0 at every corner, with no write run stopped on its time step | all five | CI run |
+| main_typical | 0 bits | 0: word r bit r written for r = 0 to 7 (selected antifuse at least 3.30 V over its pulse, every other antifuse at most 2.05 V), all 16 words read | typical | CI run |
+| main | 0 bits | 0 at every corner: the 8 targets held at least 3.00 V (slow, sf), no other antifuse reached 2.06 V | all five | CI run |
 | read_pattern | 0 bits | 0 for both patterns | all five | CI run |
 | access | 25 ns | 3.69 ns at -40 C, 3.92 ns at 125 C, read from the operating point | slow, 1.08 V | CI run (tools/access.py) |
 | margin_programmed | 2 uA | 10.90 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | CI run |
@@ -52,7 +52,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; its run took 7.8 minutes, beside the same bench at two other corners |
+| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; its run took 6.6 minutes (13.0 CPU minutes) alone on 8 cores |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
@@ -73,7 +73,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated only by the block bench benches/blocks/power_up.sp. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-Wall time of one run in the CI run (8 runs side by side on 8 cores), which is its CPU time since each ngspice run has one thread: main 9 to 10 minutes a corner (two write runs of 2 to 3 minutes, then a sequenced read of about 4.5 minutes), read 2.4 to 2.9 minutes (17 runs), late 6.6 minutes, margin 3.4 to 10.5 seconds a sample (300 samples, 30 minutes in all), prog 2.3 to 2.5 minutes (5 runs, and 5 more for the planted fault, 134 s of wall time). The whole `.ci/run` took 25.5 minutes and 150 CPU minutes (8917 s user and 65 s system time of all its processes), and 22.7 minutes and 132 CPU minutes in the second run, where main took 7.8 to 8.7 minutes a corner. On two cores this is about 70 to 75 minutes, an estimate that has not been run.
+Times in the CI run (3218fe1), wall time of one run with the others beside it on 8 cores. Each ngspice run has one thread, but the main bench runs its eight writes side by side, so for part of the CI run more runs than cores competed and these wall times are longer than the CPU times. main 8.9 to 11.7 minutes a corner (its write runs 3.9 to 7.4 minutes, with 0 write runs stopped and run again at fast and fs, 2 at typical, 3 at slow and 4 at sf, then the sequenced read 4.3 to 5.1 minutes); read 2.3 to 6.7 minutes a run (17 runs); late 6.0 minutes; margin 3.6 to 8.9 seconds a sample (300 samples); prog 2.2 to 2.4 minutes (5 runs, and 5 more for the planted fault, 157 s of wall time). The main bench alone at typical (`make sim`'s run) took 6.6 minutes of wall time and 13.0 CPU minutes, with 2 of its 8 write runs run again. The whole `.ci/run` took 26.6 minutes and 162 CPU minutes (9644 s user and 69 s system time of all its processes). On two cores this is about 85 minutes, an estimate that has not been run.
 
 ## Layout of the repository
 

@@ -12,26 +12,26 @@ ngspice names the first node in its own order that fails the Newton convergence 
 - The discharge latch in row_decoder timed its ramp on an 8 um by 8 um nMOS capacitor. At the stop the ramp sat at 0.58 V, where that capacitor leaves inversion and the sense inverter switches, and the step had grown to 4.7 ns. This is the same fault as the WLEN delay's (wlen-delay-mos-capacitor.md).
 - The supply ramp of a run from zero, which a truncation-error tolerance of 7 did not pass at slow and sf.
 
-With those mended, the write runs still stopped at a relative tolerance of 1e-3 where VWP falls back through about 2 V after a pulse, at every corner (write of row 10, column 5 from the operating point: typical at 2.24 to 2.30 us, slow 2.27, sf 0.70 and 2.25, fast 0.45 and 2.22). The source resistance of the bench's supplies decided it:
+With those mended, a write run from the operating point (row 10, column 5) still stopped at a relative tolerance of 1e-3 and the default truncation-error tolerance of 7: without shunts at the WLEN delay's ramp (fast, 0.45 us), where VWP rises through the VWPHI threshold (sf, 0.70 us) and where VWP falls back after the pulse (typical 2.30 us, slow 2.27 us); with 1 TOhm shunts on every node, at typical, slow, sf and fast where VWP falls back (2.22 to 2.27 us, 0.12 to 0.17 us after STROBE fell). The source resistance of the bench's supplies decided whether a run passed (one run each, with the shunts):
 
-| VDD source | VPP source | result at trtol 7, reltol 1e-3 |
+| VDD source | VPP source | result |
 |---|---|---|
-| 0.5 Ohm | 2 Ohm | stopped at every corner |
+| 0.5 Ohm | 2 Ohm | stopped at typical, slow, sf and fast |
 | 0.5 Ohm and 1 nF to ground | 2 Ohm | stopped at typical and slow |
 | 0.1 Ohm | 2 Ohm | stopped at typical and slow |
 | 0.05 Ohm | 2 Ohm | passed at typical, stopped at slow |
 | 1 mOhm | 2 Ohm | passed at all five corners |
 | ideal | 2 Ohm | passed at sf, stopped at slow, "trouble with node vpp" |
-| ideal | ideal | passed at all five corners |
+| ideal | ideal | passed at typical, slow and fast |
 
 Raising the Newton iteration limit (itl4 = 100) gave exactly the same iteration count and stop, so the failing steps did not run out of iterations. 1 TOhm shunts on every node (rshunt) removed the singular-matrix warnings that some stops had shown on PSP internal nodes, but not the stops. Sparse 1.3 in place of KLU, trapezoidal integration, backward Euler, gmin 1e-10 and 1e-11 and looser vntol and abstol all stopped as well. Why the Newton test fails at a supply node behind a resistance, and only where VWP falls, has not been found.
 
-From zero, with ideal supplies, the runs still stopped in the first 50 ns of a 100 ns supply ramp at slow, sf and typical, and at slow with a 500 ns ramp.
+From zero, with ideal supplies, the runs still stopped in the first 50 ns of a 100 ns supply ramp at slow, sf and typical, and at slow with a 500 ns ramp. With ideal supplies, the write of each of the eight bits from the operating point still stopped where VWP falls back in 2 of 8 runs at typical and 5 of 8 at slow and sf (20 ns largest step).
 
 ## Fix
 
 - The release switch of vpp_clamp sits at VPP and the long pMOS drains into the delay capacitor, so no node floats behind it. The HOLD release moved from 0.95 to 1.01 us at typical (benches/blocks/power_up.sp).
 - The discharge ramp charges a 16.5 um square MIM capacitor through 160 kOhm of rppd. The discharge lasts 54 ns at typical (benches/blocks/decoder.sp, dis_delay), against 43 to 51 ns with the nMOS capacitor.
-- The main bench's write runs take VDD and VPP from ideal sources and start at the operating point, at the default truncation-error tolerance, a relative tolerance of 1e-3 and 1 TOhm shunts. A write run from the operating point then takes about 4100 Newton iterations, against 11171 at a relative tolerance of 1e-4 with a truncation-error tolerance of 1. The prog bench, which measures the stress, and the read benches keep the 0.5 and 2 Ohm sources.
-- Write runs at these settings still stopped where VWP falls back, in 2 of 8 runs at typical and 5 of 8 at slow and sf with a 20 ns largest step. Stopped runs passed on another time grid: of five that had stopped, four passed with a 7 ns largest step, and a run that passed with 7 ns stopped with 5 ns. A truncation-error tolerance of 1 did not help (one slow run stopped with it as well). So main_bench.py runs a stopped write again with 7, 13 and 4 ns largest steps, and last at a truncation-error tolerance of 1 and a relative tolerance of 1e-4. Any other failure, or a fifth stop, fails the bench.
+- The main bench's write runs take VDD and VPP from ideal sources and start at the operating point, at the default truncation-error tolerance, a relative tolerance of 1e-3 and 1 TOhm shunts. A write run from the operating point then takes about 4100 Newton iterations, against 11171 for the same run with the earlier settings (0.5 and 2 Ohm, a relative tolerance of 1e-4 and a truncation-error tolerance of 1). The prog bench, which measures the stress, and the read benches keep the 0.5 and 2 Ohm sources.
+- Stopped runs passed on another time grid: of seven that had stopped (two at typical, three at slow, two at sf), six passed with a 7 ns largest step, and a run that passed with 7 ns stopped with 5 ns. A truncation-error tolerance of 1 did not help (one slow run stopped with it as well). So main_bench.py runs a stopped write again with 7, 13 and 4 ns largest steps, and last at a truncation-error tolerance of 1 and a relative tolerance of 1e-4. Any other failure, or a fifth stop, fails the bench.
 - The main bench no longer ramps the supplies up from zero. The macro's power-up is simulated only by the block bench benches/blocks/power_up.sp and, at the macro level, is listed in signoff/pending (power_up_macro).
