@@ -7,7 +7,7 @@
 .param vdd=1.2 vpp=3.3
 
 * SUPPLIES
-* The run starts where the VPP clamp has released and READY is high; the write run holds the power-up.
+* The run starts where the VPP clamp has released and READY is high, as do the write runs.
 vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 0.5
 vvpp vpp_source 0 {vpp}

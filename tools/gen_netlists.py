@@ -243,7 +243,7 @@ def read_pins():
              ".param pattern=0 ron=50e3", ".param vdd=1.2 vpp=3.3", "",
              "* SUPPLIES",
              "* The run starts at the operating point with both supplies on, where the VPP clamp has released",
-             "* and READY is high, as long after power-up. The main bench's first write run holds the power-up.",
+             "* and READY is high, as long after power-up. Only benches/blocks/power_up.sp ramps the supplies from zero.",
              *STEADY_SUPPLIES,
              "* TOLERANCE",
              "* The project's relative tolerance of 1e-4 doubles this run's time points; with no supply ramp",
