@@ -39,6 +39,10 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGN
 | program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | CI run |
 | program_thick_oxide | 3.6 V | 3.45 V at slow, 3.44 V at sf; 3.78 V at typical, 4.02 V at fast and 4.03 V at fs (unmet) | all five | CI run |
 | gate_supply_stability | 10 % | not measured: no bench yet (pending) | all five | none |
+| model_access | 15 % | not measured: the real-number model is not built yet (pending) | all five | none |
+| logic_bench | 0 checks | not measured: the bench around the model is not built yet (pending) | none | none |
+| flow_violations | 0 violations | not measured: the sequencer has not been through the OpenROAD flow (pending) | none | none |
+| flow_slack_slow, flow_slack_fast | 0 ns | not measured: as flow_violations (pending) | slow and fast cell corners | none |
 | sequence_row_unselected (project) | 2.6 V | 2.03 V at typical and slow, 1.96 to 2.00 V elsewhere | all five | CI run |
 | late_vpp_read (project) | 0 bits | 0: the pass that waits for READY reads the checkerboard | typical | CI run |
 | late_vpp_done (project) | 0.1 V | 0.06 uV: DONE stays low while VPP is absent | typical | CI run |
