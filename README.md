@@ -77,7 +77,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated only by the block bench benches/blocks/power_up.sp. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-Times in the CI run (3218fe1), wall time of one run with the others beside it on 8 cores. Each ngspice run has one thread, but the main bench runs its eight writes side by side, so for part of the CI run more runs than cores competed and these wall times are longer than the CPU times. main 8.9 to 11.7 minutes a corner (its write runs 3.9 to 7.4 minutes, with 0 write runs stopped and run again at fast and fs, 2 at typical, 3 at slow and 4 at sf, then the sequenced read 4.3 to 5.1 minutes); read 2.3 to 6.7 minutes a run (17 runs); late 6.0 minutes; margin 3.6 to 8.9 seconds a sample (300 samples); prog 2.2 to 2.4 minutes (5 runs, and 5 more for the planted fault, 157 s of wall time). The main bench alone at typical (`make sim`'s run) took 6.6 minutes of wall time and 13.0 CPU minutes, with 2 of its 8 write runs run again. The whole `.ci/run` took 26.6 minutes and 162 CPU minutes (9644 s user and 69 s system time of all its processes). On two cores this is about 85 minutes, an estimate that has not been run.
+Times in the CI run (3218fe1), wall time of one run with the others beside it on 8 cores. Each ngspice run has one thread, but the main bench runs its eight writes side by side, so for part of the CI run more runs than cores competed and these wall times are longer than the CPU times. main 8.9 to 11.7 minutes a corner (its write runs 3.9 to 7.4 minutes, with 0 write runs stopped and run again at fast and fs, 2 at typical, 3 at slow and 4 at sf, then the sequenced read 4.3 to 5.1 minutes); read 2.3 to 6.7 minutes a run (17 runs); late 6.0 minutes; margin 3.6 to 8.9 seconds a sample (300 samples); prog 2.2 to 2.4 minutes (5 runs, and 5 more for the planted fault, 157 s of wall time). The main bench alone at typical (`make sim`'s run) took 6.6 minutes of wall time and 13.0 CPU minutes, with 2 of its 8 write runs run again. The whole `.ci/run` took 26.6 minutes and 162 CPU minutes (9644 s user and 69 s system time of all its processes). A second CI run, of 13b747e (comments and docs changed only), gave the same figures and the same stopped write runs in 29.1 minutes and 176 CPU minutes (10458 s user, 72 s system), so the CI run sits close to its 30-minute and 180-CPU-minute budget. On two cores this is about 85 to 90 minutes, an estimate that has not been run.
 
 ## Layout of the repository
 
