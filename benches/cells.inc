@@ -1,14 +1,7 @@
-* Every block of the macro, for the whole-circuit benches
+* Blocks of the whole-circuit benches that signoff does not supply
+* The listed cells (signoff/finbrak.toml, [library]) reach every run from signoff alone, so that each
+* subcircuit has one definition.
 .include ../cells/af_model.spice
-.include ../cells/otp_cell.spice
 .include ../cells/otp_column.spice
-.include ../cells/reference.spice
-.include ../cells/row_decoder.spice
-.include ../cells/gate_driver.spice
-.include ../cells/gate_supply.spice
-.include ../cells/column_driver.spice
-.include ../cells/blocking_bias.spice
-.include ../cells/vpp_clamp.spice
-.include ../cells/supply_monitor.spice
 .include ../cells/finbrak_array.spice
 .include ../cells/finbrak.spice

@@ -1,5 +1,5 @@
 * Read of all 16 words by the sequencer under d_cosim, from the operating point with both supplies on.
-* The including deck sets the antifuses written (use_list, r_R_C).
+* The including deck sets the antifuses written (r_R_C).
 .include cells.inc
 .include pattern.inc
 .include sg13g2_stdcell.spice

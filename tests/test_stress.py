@@ -74,9 +74,9 @@ def write_raw(path, nodes, ascii=False, names=None):
 def run(tmp_path, nodes, row=0, column=1, ascii=False, netlist=NETLIST):
     (tmp_path / "deck.sp").write_text(netlist)
     write_raw(tmp_path / "run.raw", nodes, ascii)
-    devices = stress.flatten(stress.read_subcircuits([tmp_path / "deck.sp"]))
+    macro, bench = stress.split(stress.flatten(stress.read_subcircuits([tmp_path / "deck.sp"])), "xdut")
     time, read = stress.read_raw(tmp_path / "run.raw")
-    return {name: value for name, value, _ in stress.measure(devices, time, read, row, column, "strobe", "wlen", "pgm")}
+    return {name: value for name, value, _ in stress.measure(macro, time, read, row, column, "strobe", "wlen", "pgm", bench)}
 
 
 def test_selected_antifuse_sees_gate_line_less_channel(tmp_path):
@@ -265,3 +265,39 @@ def test_wrong_selected_cell_fails(tmp_path):
     write_raw(tmp_path / "run.raw", base_nodes())
     done = cli(tmp_path, "--column", "5")
     assert done.returncode != 0 and "one expected" in done.stderr
+
+
+# BENCH DEVICES APART
+
+BENCH_NETLIST = NETLIST.replace("xdut wp0", "xdriver drain gate source 0 sg13_lv_nmos w=1u l=0.13u\nxdut wp0")
+
+
+def bench_nodes(gate):
+    nodes = base_nodes()
+    nodes.update(drain=np.zeros_like(TIME), source=np.zeros_like(TIME), gate=np.full_like(TIME, gate))
+    return nodes
+
+
+@pytest.mark.parametrize("order", [(1.9, 2.4), (2.4, 1.9)])
+def test_bench_device_is_judged_apart_in_both_orders(tmp_path, order):
+    nodes = bench_nodes(order[1])
+    nodes["xdut.xcol0.xcell1.mid"] = np.full_like(TIME, order[0])  # a macro AT with WL at 0
+    figures = run(tmp_path, nodes, netlist=BENCH_NETLIST)
+    assert figures["thin_max_v"] == pytest.approx(order[0], abs=1e-6)
+    assert figures["bench_thin_max_v"] == pytest.approx(order[1], abs=1e-6)
+
+
+def test_bench_figure_is_not_printed_as_a_row(tmp_path):
+    (tmp_path / "deck.sp").write_text(BENCH_NETLIST)
+    write_raw(tmp_path / "run.raw", bench_nodes(2.2))
+    done = cli(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "bench_thin_max_v =" not in done.stdout and "thin_max_v = " in done.stdout
+    assert "not judged: thin_max_v 2.2 at xdriver" in done.stdout
+
+
+def test_missing_macro_instance_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text(BENCH_NETLIST)
+    write_raw(tmp_path / "run.raw", bench_nodes(2.2))
+    done = cli(tmp_path, "--macro", "xchip")
+    assert done.returncode != 0 and "no MOS under the macro instance xchip" in done.stderr

@@ -90,7 +90,7 @@ def wanted(target):
 
 def resistances(written, ron):
     """Antifuse resistances for a run: R_ON where written, R_OFF elsewhere."""
-    return ".param use_list=1\n" + "".join(f".param r_{row}_{column}={ron if (row, column) in written else RESISTANCE_OFF:g}\n"
+    return "".join(f".param r_{row}_{column}={ron if (row, column) in written else RESISTANCE_OFF:g}\n"
                                           for row in range(ROWS) for column in range(COLUMNS))
 
 

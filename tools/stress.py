@@ -173,7 +173,17 @@ def classify(path, kind, row, column):
     return "thin" if kind.startswith("lv") else "thick"
 
 
-def measure(devices, time, nodes, row, column, strobe, wlen, pgm):
+def split(devices, macro):
+    """The macro's devices, under the instance `macro`, and the bench's own (pin buffers, loads)."""
+    inside = [device for device in devices if device[0].startswith(macro + ".")]
+    if not inside:
+        raise StressError(f"no MOS under the macro instance {macro}")
+    return inside, [device for device in devices if not device[0].startswith(macro + ".")]
+
+
+def measure(devices, time, nodes, row, column, strobe, wlen, pgm, bench=()):
+    """The program rows of the macro's devices, and the bench's own devices' peaks over the pulse apart
+    (bench_thin_max_v, bench_thick_max_v), which no row judges."""
     def node(name):
         if name in GROUNDS:
             return np.zeros_like(time)
@@ -218,6 +228,13 @@ def measure(devices, time, nodes, row, column, strobe, wlen, pgm):
     for group, figure in (("row", "row_unselected"), ("thin", "thin"), ("thick", "thick")):
         results.append((f"sequence_{figure}_max_v", *worst(groups[group], lambda stress: sequence(stress).max())))
         results.append((f"sequence_{figure}_held_v", *worst_held(groups[group], sequence_time, sequence)))
+
+    own = {"thin": [], "thick": []}
+    for path, kind, *terminals in bench:
+        own["thin" if kind.startswith("lv") else "thick"].append((path, oxide_voltage(kind, *map(node, terminals))))
+    for group in ("thin", "thick"):
+        if own[group]:
+            results.append((f"bench_{group}_max_v", *worst(own[group], lambda stress: pulse(stress).max())))
     return results
 
 
@@ -248,19 +265,23 @@ def main(argv=None):
     parser.add_argument("--strobe", default="strobe", help="STROBE pin node")
     parser.add_argument("--wlen", default="wlen", help="WLEN pin node")
     parser.add_argument("--pgm", default="pgm", help="PGM pin node")
+    parser.add_argument("--macro", default="xdut", help="instance of the macro in the deck")
     options = parser.parse_args(argv)
     try:
-        devices = flatten(read_subcircuits(options.netlist))
+        macro, bench = split(flatten(read_subcircuits(options.netlist)), options.macro.lower())
         time, nodes = read_raw(options.raw)
-        results = measure(devices, time, nodes, options.row, options.column, options.strobe.lower(),
-                          options.wlen.lower(), options.pgm.lower())
+        results = measure(macro, time, nodes, options.row, options.column, options.strobe.lower(),
+                          options.wlen.lower(), options.pgm.lower(), bench)
     except RawError as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 2
-    print(f"stress: {len(devices)} MOS devices read")
+    print(f"stress: {len(macro)} MOS devices of the macro read, and {len(bench)} of the bench")
     for name, value, path in results:
-        print(f"{name} = {value:.6g}")
-        print(f"stress: {name} at {path}")
+        if name.startswith("bench_"):
+            print(f"stress: the bench's own devices, not judged: {name[6:]} {value:.6g} at {path}")
+        else:
+            print(f"{name} = {value:.6g}")
+            print(f"stress: {name} at {path}")
     return 0
 
 
