@@ -5,7 +5,7 @@ BUILD := build
 SPICEINIT := $(BUILD)/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: all netlists spiceinit blocks block-% unit signoff test sim clean
+.PHONY: all netlists spiceinit blocks block-% unit layout signoff test sim clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
@@ -20,8 +20,12 @@ netlists:
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
+# the drawn column from the kit's PCells; PYTHON_EXE is a Python with the klayout module
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/otp_column.py
+
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: all
+signoff: all layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit $$?; done
 

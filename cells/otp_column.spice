@@ -21,24 +21,22 @@ xcell13 BL WL13 WP13 CH13 VGBM VSS otp_cell
 xcell14 BL WL14 WP14 CH14 VGBM VSS otp_cell
 xcell15 BL WL15 WP15 CH15 VGBM VSS otp_cell
 
-* BITLINE WIRE
-* 68 um of metal 2: 16 cells at 3.0 um pitch plus 20 um to the sense amplifier
-xcblfar BL VSS cparasitic c=7f
-xcblnear BL VSS cparasitic c=7f
-
 * SINK AND CLAMP
 * The sink, clamp and source match their reference copies finger for finger,
 * because the kit model's current per micron changes with finger width.
+* The layout adds a dummy finger tied to VSS at each end of the sink and the
+* clamp, and LVS drops them.
 * 42 um2: 0.25 uA offset at 3 sigma against the reference
 xsink BL VNB VSS VSS sg13_lv_nmos w=14u l=3u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 xclamp SN VCLAMP BL VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * REFERENCE SOURCE AND PRECHARGE
+* 4 um2: 0.2 uA offset at 3 sigma against the reference
 xsource SN VPB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xprecharge SN PRE_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcsn SN VSS cparasitic c=3f
 
 * OUTPUT STAGE
+* first inverter at minimum size, to keep the sense node light
 xn1 SB SN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp1 SB SN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 Q SB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
