@@ -5,7 +5,7 @@ BUILD := build
 SPICEINIT := $(BUILD)/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: all netlists spiceinit blocks block-% unit layout signoff test sim clean
+.PHONY: all netlists spiceinit blocks block-% crossings unit layout signoff test sim clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
@@ -49,6 +49,10 @@ block-%: $(SPICEINIT)
 	cd $(BUILD)/blocks/$* && SPICE_USERINIT_DIR=$(ROOT)/$(dir $(SPICEINIT)) ngspice -b $(ROOT)/benches/blocks/$*.sp 2>&1 | tee run.log
 
 blocks: $(patsubst benches/blocks/%.sp,block-%,$(wildcard benches/blocks/*.sp))
+
+# every block testbench at the crossings of the specification's ranges; outside CI
+crossings: $(SPICEINIT) rtl
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf $(BUILD)

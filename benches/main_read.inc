@@ -38,10 +38,10 @@ xdut vdd vpp 0 a0 a1 a2 a3 wlen pre_n saen zero zero zero zero zero zero zero ze
 + xdut.wl6 xdut.wl7 xdut.wl8 xdut.wl9 xdut.wl10 xdut.wl11 xdut.wl12 xdut.wl13 xdut.wl14 xdut.wl15
 
 * RUN
-* The pass starts two clock cycles after reset and DONE rises 1.7 us after the release.
+* The pass starts two clock cycles after reset and DONE rises 2.1 us after the release.
 .csparam power_up=0
-.csparam run_end=2.0u
-.csparam sample_at=1.95u
+.csparam run_end=2.32u
+.csparam sample_at=2.27u
 .csparam quiet_end=0.1u
 
 .include sequencer.inc

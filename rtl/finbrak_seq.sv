@@ -21,6 +21,10 @@ module finbrak_seq (
   localparam logic [2:0] WORD_OFF  = 3'd3;
   localparam logic [2:0] RECOVER   = 3'd4;
 
+  // SAEN leads the first word line by 16 cycles (320 ns at 50 MHz), so that VNB, VPB and VCLAMP are
+  // within 1% of their settled levels when word 0 is latched. With no lead they were 1.8% off at ss 125 C.
+  localparam int          SETTLE_CYCLES = 16;
+
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -53,6 +57,7 @@ module finbrak_seq (
   logic       running, running_next;
   logic [3:0] word, word_next;
   logic [2:0] phase, phase_next;
+  logic [4:0] settle, settle_next;  // cycles left before word 0's precharge
   logic       done_next;
   logic       capture;
 
@@ -60,21 +65,26 @@ module finbrak_seq (
     running_next = running;
     word_next    = word;
     phase_next   = phase;
+    settle_next  = settle;
     done_next    = done;
-    capture      = running && phase == EVALUATE;
+    capture      = running && settle == 0 && phase == EVALUATE;
 
     if (!ready_good) begin
       running_next = 1'b0;
       word_next    = '0;
       phase_next   = PRECHARGE;
+      settle_next  = '0;
       done_next    = 1'b0;
     end else if (ready_rise) begin
       running_next = 1'b1;
       word_next    = '0;
       phase_next   = PRECHARGE;
+      settle_next  = 5'(SETTLE_CYCLES);
       done_next    = 1'b0;
     end else if (running) begin
-      if (phase != RECOVER) begin
+      if (settle != 0) begin
+        settle_next = settle - 5'd1;
+      end else if (phase != RECOVER) begin
         phase_next = phase + 3'd1;
       end else begin
         phase_next = PRECHARGE;
@@ -93,6 +103,7 @@ module finbrak_seq (
       running <= 1'b0;
       word    <= '0;
       phase   <= PRECHARGE;
+      settle  <= '0;
       a       <= '0;
       wlen    <= 1'b0;
       pre_n   <= 1'b1;
@@ -102,9 +113,10 @@ module finbrak_seq (
       running <= running_next;
       word    <= word_next;
       phase   <= phase_next;
+      settle  <= settle_next;
       a       <= word_next;
-      wlen    <= running_next && (phase_next == WORD_ON || phase_next == EVALUATE);
-      pre_n   <= !(running_next && phase_next == PRECHARGE);
+      wlen    <= running_next && settle_next == 0 && (phase_next == WORD_ON || phase_next == EVALUATE);
+      pre_n   <= !(running_next && settle_next == 0 && phase_next == PRECHARGE);
       saen    <= running_next;
       done    <= done_next;
     end

@@ -12,34 +12,34 @@ xclk CLK clk_src VDD 0 sg13g2_inv_1
 * Reset falls at 1 ns, so the asynchronous clear acts before the first clock edge.
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
 rrst rst_src RST_N 1k
-vready ready_src 0 pwl(0 0 403n 0 403.1n {vdd} 2303n {vdd} 2303.1n 0 2503n 0 2503.1n {vdd})
+vready ready_src 0 pwl(0 0 403n 0 403.1n {vdd} 2623n {vdd} 2623.1n 0 2823n 0 2823.1n {vdd})
 rready ready_src READY 1k
 xcready READY 0 cparasitic c=10f
 
 * READ DATA
 * Q is 0x9D for the first pass and 0x62 from the READY drop on, to show that the second pass reloads the latches.
-vq0 q0_src 0 pwl(0 {vdd} 2400n {vdd} 2400.1n 0)
+vq0 q0_src 0 pwl(0 {vdd} 2720n {vdd} 2720.1n 0)
 rq0 q0_src Q0 1k
 xcq0 Q0 0 cparasitic c=10f
-vq1 q1_src 0 pwl(0 0 2400n 0 2400.1n {vdd})
+vq1 q1_src 0 pwl(0 0 2720n 0 2720.1n {vdd})
 rq1 q1_src Q1 1k
 xcq1 Q1 0 cparasitic c=10f
-vq2 q2_src 0 pwl(0 {vdd} 2400n {vdd} 2400.1n 0)
+vq2 q2_src 0 pwl(0 {vdd} 2720n {vdd} 2720.1n 0)
 rq2 q2_src Q2 1k
 xcq2 Q2 0 cparasitic c=10f
-vq3 q3_src 0 pwl(0 {vdd} 2400n {vdd} 2400.1n 0)
+vq3 q3_src 0 pwl(0 {vdd} 2720n {vdd} 2720.1n 0)
 rq3 q3_src Q3 1k
 xcq3 Q3 0 cparasitic c=10f
-vq4 q4_src 0 pwl(0 {vdd} 2400n {vdd} 2400.1n 0)
+vq4 q4_src 0 pwl(0 {vdd} 2720n {vdd} 2720.1n 0)
 rq4 q4_src Q4 1k
 xcq4 Q4 0 cparasitic c=10f
-vq5 q5_src 0 pwl(0 0 2400n 0 2400.1n {vdd})
+vq5 q5_src 0 pwl(0 0 2720n 0 2720.1n {vdd})
 rq5 q5_src Q5 1k
 xcq5 Q5 0 cparasitic c=10f
-vq6 q6_src 0 pwl(0 0 2400n 0 2400.1n {vdd})
+vq6 q6_src 0 pwl(0 0 2720n 0 2720.1n {vdd})
 rq6 q6_src Q6 1k
 xcq6 Q6 0 cparasitic c=10f
-vq7 q7_src 0 pwl(0 {vdd} 2400n {vdd} 2400.1n 0)
+vq7 q7_src 0 pwl(0 {vdd} 2720n {vdd} 2720.1n 0)
 rq7 q7_src Q7 1k
 xcq7 Q7 0 cparasitic c=10f
 
@@ -109,7 +109,7 @@ atrim15 [d_trim127 d_trim126 d_trim125 d_trim124 d_trim123 d_trim122 d_trim121 d
 
 .control
 save VDD A0 A1 A2 A3 WLEN PRE_N SAEN DONE READY trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 trim90 trim91 trim92 trim93 trim94 trim95 trim96 trim97 trim98 trim99 trim100 trim101 trim102 trim103 trim104 trim105 trim106 trim107 trim108 trim109 trim110 trim111 trim112 trim113 trim114 trim115 trim116 trim117 trim118 trim119 trim120 trim121 trim122 trim123 trim124 trim125 trim126 trim127
-tran 100p 4.4u 0 200p
+tran 100p 5.05u 0 200p
 
 let vh = v(vdd)[0]
 let half = vh / 2
@@ -142,17 +142,17 @@ meas tran address_word0 find address when v(wlen)=$&half rise=1
 meas tran address_word1 find address when v(wlen)=$&half rise=2
 meas tran address_word5 find address when v(wlen)=$&half rise=6
 meas tran address_word15 find address when v(wlen)=$&half rise=16
-meas tran first_word0 find word0 at=2.2u
-meas tran first_word7 find word7 at=2.2u
-meas tran first_word15 find word15 at=2.2u
-meas tran first_ones find trim_ones at=2.2u
+meas tran first_word0 find word0 at=2.52u
+meas tran first_word7 find word7 at=2.52u
+meas tran first_word15 find word15 at=2.52u
+meas tran first_ones find trim_ones at=2.52u
 
 * READ AGAIN ON READY
 meas tran done_drop trig v(ready) val=$&half fall=1 targ v(done) val=$&half fall=1
 meas tran second_pass_time trig v(saen) val=$&half rise=2 targ v(done) val=$&half rise=2
-meas tran second_word0 find word0 at=4.35u
-meas tran second_word15 find word15 at=4.35u
-meas tran second_ones find trim_ones at=4.35u
+meas tran second_word0 find word0 at=4.99u
+meas tran second_word15 find word15 at=4.99u
+meas tran second_ones find trim_ones at=4.99u
 .endc
 
 .end

@@ -71,7 +71,8 @@ module finbrak_seq_tb;
     wlen_rise = $realtime;
     check(pre_n === 1'b1, "PRE_N high while WLEN is high");
     check(saen === 1'b1, "SAEN high while WLEN is high");
-    check($realtime - saen_rise == 100.0 * words_seen + 20.0, "WLEN rises in the second cycle of its word");
+    check($realtime - saen_rise == 320.0 + 100.0 * words_seen + 20.0,
+          "WLEN rises in the second cycle of its word, 16 cycles after SAEN");
     check(a === 4'(words_seen), "word address in order");
     words_seen++;
   end
@@ -94,7 +95,7 @@ module finbrak_seq_tb;
     start = $realtime;
     check(done === 1'b0, {name, ": DONE low at the start of a pass"});
     @(posedge done);
-    check($realtime - start == 1600.0, {name, ": pass takes 1.6 us"});
+    check($realtime - start == 1920.0, {name, ": pass takes 1.92 us"});
     check(words_seen == 16, {name, ": every word read once"});
     check(saen === 1'b0, {name, ": SAEN low after the pass"});
     check(trim === expected_trim(), {name, ": shadow latches hold the array"});
