@@ -51,70 +51,71 @@ xaf14 WP14 CH14 af_model r={(pattern==2||pattern==0)?ron:1e9}
 xaf15 WP15 CH15 af_model r={(pattern==2||pattern==1)?ron:1e9}
 
 * WORD AND GATE LINES
-* Word r: precharge from 100 + 100r ns, word line and gate line from 120 + 100r ns for 40 ns.
-vwlin0 WLIN0 0 pwl(0 {vdd} 120n {vdd} 120.1n 0 160n 0 160.1n {vdd})
+* SAEN rises at 100 ns, 320 ns ahead of word 0. Word r precharges from 420 + 100r ns for 20 ns,
+* and its word line and gate line are high from 440 + 100r ns for 40 ns.
+vwlin0 WLIN0 0 pwl(0 {vdd} 440n {vdd} 440.1n 0 480n 0 480.1n {vdd})
 xwl0 WL0 WLIN0 VDD 0 sg13g2_inv_4
-vwp0 WPDRIVE0 0 pwl(0 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0)
+vwp0 WPDRIVE0 0 pwl(0 0 440n 0 440.1n {vdd} 480n {vdd} 480.1n 0)
 rwp0 WPDRIVE0 WP0 200
-vwlin1 WLIN1 0 pwl(0 {vdd} 220n {vdd} 220.1n 0 260n 0 260.1n {vdd})
+vwlin1 WLIN1 0 pwl(0 {vdd} 540n {vdd} 540.1n 0 580n 0 580.1n {vdd})
 xwl1 WL1 WLIN1 VDD 0 sg13g2_inv_4
-vwp1 WPDRIVE1 0 pwl(0 0 220n 0 220.1n {vdd} 260n {vdd} 260.1n 0)
+vwp1 WPDRIVE1 0 pwl(0 0 540n 0 540.1n {vdd} 580n {vdd} 580.1n 0)
 rwp1 WPDRIVE1 WP1 200
-vwlin2 WLIN2 0 pwl(0 {vdd} 320n {vdd} 320.1n 0 360n 0 360.1n {vdd})
+vwlin2 WLIN2 0 pwl(0 {vdd} 640n {vdd} 640.1n 0 680n 0 680.1n {vdd})
 xwl2 WL2 WLIN2 VDD 0 sg13g2_inv_4
-vwp2 WPDRIVE2 0 pwl(0 0 320n 0 320.1n {vdd} 360n {vdd} 360.1n 0)
+vwp2 WPDRIVE2 0 pwl(0 0 640n 0 640.1n {vdd} 680n {vdd} 680.1n 0)
 rwp2 WPDRIVE2 WP2 200
-vwlin3 WLIN3 0 pwl(0 {vdd} 420n {vdd} 420.1n 0 460n 0 460.1n {vdd})
+vwlin3 WLIN3 0 pwl(0 {vdd} 740n {vdd} 740.1n 0 780n 0 780.1n {vdd})
 xwl3 WL3 WLIN3 VDD 0 sg13g2_inv_4
-vwp3 WPDRIVE3 0 pwl(0 0 420n 0 420.1n {vdd} 460n {vdd} 460.1n 0)
+vwp3 WPDRIVE3 0 pwl(0 0 740n 0 740.1n {vdd} 780n {vdd} 780.1n 0)
 rwp3 WPDRIVE3 WP3 200
-vwlin4 WLIN4 0 pwl(0 {vdd} 520n {vdd} 520.1n 0 560n 0 560.1n {vdd})
+vwlin4 WLIN4 0 pwl(0 {vdd} 840n {vdd} 840.1n 0 880n 0 880.1n {vdd})
 xwl4 WL4 WLIN4 VDD 0 sg13g2_inv_4
-vwp4 WPDRIVE4 0 pwl(0 0 520n 0 520.1n {vdd} 560n {vdd} 560.1n 0)
+vwp4 WPDRIVE4 0 pwl(0 0 840n 0 840.1n {vdd} 880n {vdd} 880.1n 0)
 rwp4 WPDRIVE4 WP4 200
-vwlin5 WLIN5 0 pwl(0 {vdd} 620n {vdd} 620.1n 0 660n 0 660.1n {vdd})
+vwlin5 WLIN5 0 pwl(0 {vdd} 940n {vdd} 940.1n 0 980n 0 980.1n {vdd})
 xwl5 WL5 WLIN5 VDD 0 sg13g2_inv_4
-vwp5 WPDRIVE5 0 pwl(0 0 620n 0 620.1n {vdd} 660n {vdd} 660.1n 0)
+vwp5 WPDRIVE5 0 pwl(0 0 940n 0 940.1n {vdd} 980n {vdd} 980.1n 0)
 rwp5 WPDRIVE5 WP5 200
-vwlin6 WLIN6 0 pwl(0 {vdd} 720n {vdd} 720.1n 0 760n 0 760.1n {vdd})
+vwlin6 WLIN6 0 pwl(0 {vdd} 1040n {vdd} 1040.1n 0 1080n 0 1080.1n {vdd})
 xwl6 WL6 WLIN6 VDD 0 sg13g2_inv_4
-vwp6 WPDRIVE6 0 pwl(0 0 720n 0 720.1n {vdd} 760n {vdd} 760.1n 0)
+vwp6 WPDRIVE6 0 pwl(0 0 1040n 0 1040.1n {vdd} 1080n {vdd} 1080.1n 0)
 rwp6 WPDRIVE6 WP6 200
-vwlin7 WLIN7 0 pwl(0 {vdd} 820n {vdd} 820.1n 0 860n 0 860.1n {vdd})
+vwlin7 WLIN7 0 pwl(0 {vdd} 1140n {vdd} 1140.1n 0 1180n 0 1180.1n {vdd})
 xwl7 WL7 WLIN7 VDD 0 sg13g2_inv_4
-vwp7 WPDRIVE7 0 pwl(0 0 820n 0 820.1n {vdd} 860n {vdd} 860.1n 0)
+vwp7 WPDRIVE7 0 pwl(0 0 1140n 0 1140.1n {vdd} 1180n {vdd} 1180.1n 0)
 rwp7 WPDRIVE7 WP7 200
-vwlin8 WLIN8 0 pwl(0 {vdd} 920n {vdd} 920.1n 0 960n 0 960.1n {vdd})
+vwlin8 WLIN8 0 pwl(0 {vdd} 1240n {vdd} 1240.1n 0 1280n 0 1280.1n {vdd})
 xwl8 WL8 WLIN8 VDD 0 sg13g2_inv_4
-vwp8 WPDRIVE8 0 pwl(0 0 920n 0 920.1n {vdd} 960n {vdd} 960.1n 0)
+vwp8 WPDRIVE8 0 pwl(0 0 1240n 0 1240.1n {vdd} 1280n {vdd} 1280.1n 0)
 rwp8 WPDRIVE8 WP8 200
-vwlin9 WLIN9 0 pwl(0 {vdd} 1020n {vdd} 1020.1n 0 1060n 0 1060.1n {vdd})
+vwlin9 WLIN9 0 pwl(0 {vdd} 1340n {vdd} 1340.1n 0 1380n 0 1380.1n {vdd})
 xwl9 WL9 WLIN9 VDD 0 sg13g2_inv_4
-vwp9 WPDRIVE9 0 pwl(0 0 1020n 0 1020.1n {vdd} 1060n {vdd} 1060.1n 0)
+vwp9 WPDRIVE9 0 pwl(0 0 1340n 0 1340.1n {vdd} 1380n {vdd} 1380.1n 0)
 rwp9 WPDRIVE9 WP9 200
-vwlin10 WLIN10 0 pwl(0 {vdd} 1120n {vdd} 1120.1n 0 1160n 0 1160.1n {vdd})
+vwlin10 WLIN10 0 pwl(0 {vdd} 1440n {vdd} 1440.1n 0 1480n 0 1480.1n {vdd})
 xwl10 WL10 WLIN10 VDD 0 sg13g2_inv_4
-vwp10 WPDRIVE10 0 pwl(0 0 1120n 0 1120.1n {vdd} 1160n {vdd} 1160.1n 0)
+vwp10 WPDRIVE10 0 pwl(0 0 1440n 0 1440.1n {vdd} 1480n {vdd} 1480.1n 0)
 rwp10 WPDRIVE10 WP10 200
-vwlin11 WLIN11 0 pwl(0 {vdd} 1220n {vdd} 1220.1n 0 1260n 0 1260.1n {vdd})
+vwlin11 WLIN11 0 pwl(0 {vdd} 1540n {vdd} 1540.1n 0 1580n 0 1580.1n {vdd})
 xwl11 WL11 WLIN11 VDD 0 sg13g2_inv_4
-vwp11 WPDRIVE11 0 pwl(0 0 1220n 0 1220.1n {vdd} 1260n {vdd} 1260.1n 0)
+vwp11 WPDRIVE11 0 pwl(0 0 1540n 0 1540.1n {vdd} 1580n {vdd} 1580.1n 0)
 rwp11 WPDRIVE11 WP11 200
-vwlin12 WLIN12 0 pwl(0 {vdd} 1320n {vdd} 1320.1n 0 1360n 0 1360.1n {vdd})
+vwlin12 WLIN12 0 pwl(0 {vdd} 1640n {vdd} 1640.1n 0 1680n 0 1680.1n {vdd})
 xwl12 WL12 WLIN12 VDD 0 sg13g2_inv_4
-vwp12 WPDRIVE12 0 pwl(0 0 1320n 0 1320.1n {vdd} 1360n {vdd} 1360.1n 0)
+vwp12 WPDRIVE12 0 pwl(0 0 1640n 0 1640.1n {vdd} 1680n {vdd} 1680.1n 0)
 rwp12 WPDRIVE12 WP12 200
-vwlin13 WLIN13 0 pwl(0 {vdd} 1420n {vdd} 1420.1n 0 1460n 0 1460.1n {vdd})
+vwlin13 WLIN13 0 pwl(0 {vdd} 1740n {vdd} 1740.1n 0 1780n 0 1780.1n {vdd})
 xwl13 WL13 WLIN13 VDD 0 sg13g2_inv_4
-vwp13 WPDRIVE13 0 pwl(0 0 1420n 0 1420.1n {vdd} 1460n {vdd} 1460.1n 0)
+vwp13 WPDRIVE13 0 pwl(0 0 1740n 0 1740.1n {vdd} 1780n {vdd} 1780.1n 0)
 rwp13 WPDRIVE13 WP13 200
-vwlin14 WLIN14 0 pwl(0 {vdd} 1520n {vdd} 1520.1n 0 1560n 0 1560.1n {vdd})
+vwlin14 WLIN14 0 pwl(0 {vdd} 1840n {vdd} 1840.1n 0 1880n 0 1880.1n {vdd})
 xwl14 WL14 WLIN14 VDD 0 sg13g2_inv_4
-vwp14 WPDRIVE14 0 pwl(0 0 1520n 0 1520.1n {vdd} 1560n {vdd} 1560.1n 0)
+vwp14 WPDRIVE14 0 pwl(0 0 1840n 0 1840.1n {vdd} 1880n {vdd} 1880.1n 0)
 rwp14 WPDRIVE14 WP14 200
-vwlin15 WLIN15 0 pwl(0 {vdd} 1620n {vdd} 1620.1n 0 1660n 0 1660.1n {vdd})
+vwlin15 WLIN15 0 pwl(0 {vdd} 1940n {vdd} 1940.1n 0 1980n 0 1980.1n {vdd})
 xwl15 WL15 WLIN15 VDD 0 sg13g2_inv_4
-vwp15 WPDRIVE15 0 pwl(0 0 1620n 0 1620.1n {vdd} 1660n {vdd} 1660.1n 0)
+vwp15 WPDRIVE15 0 pwl(0 0 1940n 0 1940.1n {vdd} 1980n {vdd} 1980.1n 0)
 rwp15 WPDRIVE15 WP15 200
 * access gates and wire of the seven other columns
 xcwl0 WL0 0 cparasitic c=16f
@@ -152,15 +153,15 @@ xcwp14 WP14 0 cparasitic c=10f
 xcwp15 WP15 0 cparasitic c=10f
 
 * PRECHARGE AND ENABLE
-* PREIN is inverted by the buffer: PRE_N is low while PREIN is high.
-vprein PREIN 0 pwl(0 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n
-+ 0 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0 500n 0 500.1n
-+ {vdd} 520n {vdd} 520.1n 0 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0 700n 0 700.1n {vdd} 720n {vdd}
-+ 720.1n 0 800n 0 800.1n {vdd} 820n {vdd} 820.1n 0 900n 0 900.1n {vdd} 920n {vdd} 920.1n 0 1000n 0
-+ 1000.1n {vdd} 1020n {vdd} 1020.1n 0 1100n 0 1100.1n {vdd} 1120n {vdd} 1120.1n 0 1200n 0 1200.1n
-+ {vdd} 1220n {vdd} 1220.1n 0 1300n 0 1300.1n {vdd} 1320n {vdd} 1320.1n 0 1400n 0 1400.1n {vdd} 1420n
-+ {vdd} 1420.1n 0 1500n 0 1500.1n {vdd} 1520n {vdd} 1520.1n 0 1600n 0 1600.1n {vdd} 1620n {vdd}
-+ 1620.1n 0)
+* PRE_N is low while PREIN is high.
+vprein PREIN 0 pwl(0 0 420n 0 420.1n {vdd} 440n {vdd} 440.1n 0 520n 0 520.1n {vdd} 540n {vdd} 540.1n
++ 0 620n 0 620.1n {vdd} 640n {vdd} 640.1n 0 720n 0 720.1n {vdd} 740n {vdd} 740.1n 0 820n 0 820.1n
++ {vdd} 840n {vdd} 840.1n 0 920n 0 920.1n {vdd} 940n {vdd} 940.1n 0 1020n 0 1020.1n {vdd} 1040n {vdd}
++ 1040.1n 0 1120n 0 1120.1n {vdd} 1140n {vdd} 1140.1n 0 1220n 0 1220.1n {vdd} 1240n {vdd} 1240.1n 0 1320n 0
++ 1320.1n {vdd} 1340n {vdd} 1340.1n 0 1420n 0 1420.1n {vdd} 1440n {vdd} 1440.1n 0 1520n 0 1520.1n
++ {vdd} 1540n {vdd} 1540.1n 0 1620n 0 1620.1n {vdd} 1640n {vdd} 1640.1n 0 1720n 0 1720.1n {vdd} 1740n
++ {vdd} 1740.1n 0 1820n 0 1820.1n {vdd} 1840n {vdd} 1840.1n 0 1920n 0 1920.1n {vdd} 1940n {vdd}
++ 1940.1n 0)
 vsaenin SAENIN 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 xpre PRE_N PREIN VDD 0 sg13g2_inv_2
 xsaen SAEN SAENIN VDD 0 sg13g2_inv_2
@@ -199,13 +200,13 @@ xqload Q_SEEN Q VDD 0 sg13g2_buf_1
 * Q of row r is taken 40 ns after its word line rose and held against its own antifuse resistance.
 .control
 save v(q) v(vdd)
-tran 0.1n 1.7u 0 2n
+tran 0.1n 2.02u 0 2n
 let run_end = time[length(time) - 1]
-meas tran vdd_end find v(vdd) at=1.69u
+meas tran vdd_end find v(vdd) at=2.01u
 let bit_errors = 0
 let rows_read = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let rise = 120e-9 + 100e-9 * $row
+  let rise = 440e-9 + 100e-9 * $row
   let latch = rise + 40e-9
   meas tran q$row find v(q) at=$&latch
   set name = xaf$row
@@ -214,7 +215,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let rows_read = rows_read + 1 + 0 * q$row
 end
 * A run that stopped early, or a row whose measure failed, prints no figure.
-if run_end lt 1.6995e-06
+if run_end lt 2.0195e-06
   echo "column: error: the run stopped at $&run_end s, before its end"
 else
   if rows_read ne 16
