@@ -40,7 +40,7 @@ Every port is labelled in the top cell on the metal that carries it: WL0 to WL15
 
 ## Sign-off
 
-We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit 4a14f94, alone on the column's configuration, under /usr/bin/time. It ended SIGNOFF PASS in 101 s of wall time and 192 s of CPU time (189 s user, 3 s system), the ten column runs taking about 17 CPU seconds each.
+We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit ab40994, alone on the column's configuration, under /usr/bin/time. It ended SIGNOFF PASS in 107 s of wall time and 200 s of CPU time (197 s user, 3 s system), the ten column runs taking about 18 CPU seconds each.
 
 | check | result |
 |---|---|
@@ -73,7 +73,7 @@ At every latch Q was within 0.1% of its rail, high for a programmed bit and low 
 
 ## The bench
 
-benches/column.sp reads all 16 rows of the extracted column with the sequencer's word timing: SAEN rises at 100 ns, and word r precharges from 100 + 100r ns for 20 ns, raises its word line (through a kit inverter) and gate line (through 200 Ohm) at 120 + 100r ns for 40 ns, and has Q taken 40 ns after the word line rose. The reference block (schematic) feeds the column with IREF at 12 uA, and the blocking bias (schematic) makes VGBM from the corner's VPP. The bias lines, word lines and gate lines carry the gates of the seven other columns as loads. The drawn column stands at column 0 of the array, so pattern 0 programs the even rows and pattern 1 the odd rows. A bit error is a Q more than a quarter of VDD away from the level that its own antifuse resistance calls for. A run that stops early, or any row whose measure fails, prints no figure.
+benches/column.sp reads all 16 rows of the extracted column with the sequencer's word timing. SAEN rises at 100 ns, 320 ns ahead of word 0. Word r precharges from 420 + 100r ns for 20 ns, raises its word line (through a kit inverter) and its gate line (through 200 Ohm) at 440 + 100r ns for 40 ns, and has Q taken 40 ns after the word line rose. The reference block (schematic) feeds the column with IREF at 12 uA, and the blocking bias (schematic) makes VGBM from the corner's VPP. The bias lines, word lines and gate lines carry the gates of the seven other columns as loads. The drawn column stands at column 0 of the array, so pattern 0 programs the even rows and pattern 1 the odd rows. A bit error is a Q more than a quarter of VDD away from the level that its own antifuse resistance calls for. A run that stops early, or any row whose measure fails, prints no figure.
 
 The reference block is not listed in the configuration's [library]. signoff holds a row to the schematic while any listed block has no layout, and the reference is not to be drawn, so the bench includes its schematic as the row's stimulus.
 
