@@ -4,12 +4,19 @@
 import argparse
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+# The kit's PCell library writes its preprocessed modules to the temp folder
+# under fixed names, so a private folder keeps parallel builds apart.
+with tempfile.TemporaryDirectory() as scratch:
+    tempfile.tempdir = scratch
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+    tempfile.tempdir = None
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = 16
