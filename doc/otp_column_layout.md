@@ -25,7 +25,7 @@ Below the cells every device is turned by 90 degrees, so its gates run across th
 | output stage, nMOS | xn1, xn2 | taps on their VSS stripes |
 | NWell | xp2, xp1, precharge, reference source | two 1 um ntaps on the VDD rail |
 
-The dummy fingers are separate PCells 0.25 um from the real diffusion, with gate, source and drain on VSS, so they carry no bitline capacitance. LVS drops them as shorted devices. The sink and clamp fingers keep the 2 um finger width of their reference copies.
+The dummy fingers are separate PCells 0.25 um from the real diffusion, with gate, source and drain on VSS, so they add no device capacitance to the bitline. LVS drops them as shorted devices. The sink and clamp fingers keep the 2 um finger width of their reference copies.
 
 ## Metal use
 
@@ -40,7 +40,7 @@ Every port is labelled in the top cell on the metal that carries it: WL0 to WL15
 
 ## Sign-off
 
-We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit ab40994, alone on the column's configuration, under /usr/bin/time. It ended SIGNOFF PASS in 107 s of wall time and 200 s of CPU time (197 s user, 3 s system), the ten column runs taking about 18 CPU seconds each.
+We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit 151ec39, alone on the column's configuration, under /usr/bin/time. It ended SIGNOFF PASS in 93 s of wall time and 176 s of CPU time (174 s user, 3 s system), the ten column runs taking about 16 CPU seconds each. An earlier run of the same design (commit ab40994) took 107 s and 200 s on a busier machine.
 
 | check | result |
 |---|---|
