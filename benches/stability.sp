@@ -1,10 +1,6 @@
 Finbrak gate supply stability: VWP through both ramps with its row drivers and a programmed row
 .include ../cells/af_model.spice
 .include ../cells/otp_cell.spice
-.include ../cells/gate_supply.spice
-.include ../cells/gate_driver.spice
-.include ../cells/column_driver.spice
-.include ../cells/blocking_bias.spice
 .include sg13g2_stdcell.spice
 .param vdd=1.2 vpp=3.3 ron=50e3
 
