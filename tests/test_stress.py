@@ -301,3 +301,31 @@ def test_missing_macro_instance_fails(tmp_path):
     write_raw(tmp_path / "run.raw", bench_nodes(2.2))
     done = cli(tmp_path, "--macro", "xchip")
     assert done.returncode != 0 and "no MOS under the macro instance xchip" in done.stderr
+
+
+# EXTRACTED COLUMN
+
+EXTRACTED = NETLIST.replace("""xcell0 bl wl0 wp0 ch0 vgbm vss cell
+xcell1 bl wl1 wp1 ch1 vgbm vss cell""", """x4 xcell1_mid wl1 bl vss sg13_lv_nmos w=1u l=0.13u
+x0 ch1 wp1 ch1 vss sg13_lv_nmos w=0.5u l=0.2u
+x2 ch0 vgbm xcell0_mid vss sg13_hv_nmos w=1u l=0.45u
+x5 ch1 vgbm xcell1_mid vss sg13_hv_nmos w=1u l=0.45u
+x3 xcell0_mid wl0 bl vss sg13_lv_nmos w=1u l=0.13u
+x1 ch0 wp0 ch0 vss sg13_lv_nmos w=0.5u l=0.2u""")
+
+
+def test_antifuses_of_an_extracted_column_are_found_by_their_terminals(tmp_path):
+    nodes = base_nodes()
+    for column in (0, 1):
+        for row in (0, 1):
+            nodes[f"xdut.xcol{column}.xcell{row}_mid"] = nodes.pop(f"xdut.xcol{column}.xcell{row}.mid")
+    schematic = run(tmp_path, base_nodes())
+    extracted = run(tmp_path, nodes, netlist=EXTRACTED)
+    assert extracted["selected_min_v"] == pytest.approx(schematic["selected_min_v"], abs=1e-9)
+    assert extracted["row_unselected_max_v"] == pytest.approx(schematic["row_unselected_max_v"], abs=1e-9)
+    assert extracted["thin_max_v"] == pytest.approx(schematic["thin_max_v"], abs=1e-9)
+
+
+def test_antifuse_on_another_row_is_not_selected(tmp_path):
+    figures = run(tmp_path, base_nodes(), row=1, column=1)
+    assert figures["selected_min_v"] == pytest.approx(0.0, abs=1e-6)  # row 1's gate line stays at 0

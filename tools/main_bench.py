@@ -31,12 +31,15 @@ RESISTANCE_OFF = 1e9
 # Write run settings, tried in turn after a stop on the time step: options placed after the header, and the largest
 # step. The 1 TOhm shunts give the nodes that only reverse junctions and off channels touch a path to ground, where
 # the matrix was found singular. A run that stops where VWP falls back after the pulse mostly passes on another
-# time grid (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting.
-LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12\n"
+# time grid (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting. The
+# trapezoidal rule took 35% fewer Newton iterations than gear on a write at typical, with the same least voltage on
+# the target and peaks 11 mV higher elsewhere.
+LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12 method=trap\n"
 WRITE_SETTINGS = ((LOOSE, "20n"), (LOOSE, "7n"), (LOOSE, "13n"), (LOOSE, "4n"),
                   (".option trtol=1 reltol=1e-4 rshunt=1e12\n", "10n"))
 # Read run: no supply ramp or program edge to pass, so the sequencer's XSPICE devices need not hold
-# the truncation-error tolerance at 1
+# the truncation-error tolerance at 1. It stays on gear: with the trapezoidal rule ngspice went back in time
+# after Icarus had advanced ("time reversal in Icarus Shim VPI").
 READ_OPTIONS = ".option xtrtol=7 reltol=1e-3\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed", re.M)

@@ -164,12 +164,15 @@ def crossing(time, values, rising, after=-math.inf):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def classify(path, kind, row, column):
-    """selected, row (unselected antifuse on the programmed row), thin or thick."""
-    match = re.search(r"(?:^|\.)xcol(\d+)\.xcell(\d+)\.xaf$", path)
-    if match and kind.startswith("lv"):
-        if int(match[2]) == row:
-            return "selected" if int(match[1]) == column else "row"
+def classify(kind, drain, gate, source, row, column):
+    """selected, row (unselected antifuse on the programmed row), thin or thick. An antifuse is told by its
+    terminals, which survive extraction where instance names do not: a thin-oxide device on gate line WPr
+    with drain and source both on channel node CHr_c."""
+    channel = re.search(r"(?:^|\.)ch(\d+)_(\d+)$", drain)
+    line = re.search(r"(?:^|\.)wp(\d+)$", gate)
+    if kind.startswith("lv") and channel and line and drain == source and channel[1] == line[1]:
+        if int(channel[1]) == row:
+            return "selected" if int(channel[2]) == column else "row"
     return "thin" if kind.startswith("lv") else "thick"
 
 
@@ -212,7 +215,7 @@ def measure(devices, time, nodes, row, column, strobe, wlen, pgm, bench=()):
     for path, kind, *terminals in devices:
         voltages = [node(terminal) for terminal in terminals]
         stress = oxide_voltage(kind, *voltages)
-        groups[classify(path, kind, row, column)].append((path, stress))
+        groups[classify(kind, *terminals[:3], row, column)].append((path, stress))
     if len(groups["selected"]) != 1:
         raise StressError(f"{len(groups['selected'])} antifuses at row {row}, column {column}; one expected")
     if not groups["row"]:
