@@ -32,9 +32,9 @@ RESISTANCE_OFF = 1e9
 # step. The 1 TOhm shunts give the nodes that only reverse junctions and off channels touch a path to ground, where
 # the matrix was found singular. A run that stops where VWP falls back after the pulse mostly passes on another
 # time grid (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting. The
-# trapezoidal rule took 35% fewer Newton iterations than gear on a write at typical, with the same least voltage on
-# the target and peaks 11 mV higher elsewhere.
-LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12 method=trap\n"
+# trapezoidal rule took 35% fewer Newton iterations than gear on a write that passed, but stopped on 4 of 16 bits
+# at typical and sf, one of them on every loose grid, so the writes stay on gear.
+LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12\n"
 WRITE_SETTINGS = ((LOOSE, "20n"), (LOOSE, "7n"), (LOOSE, "13n"), (LOOSE, "4n"),
                   (".option trtol=1 reltol=1e-4 rshunt=1e12\n", "10n"))
 # Read run: no supply ramp or program edge to pass, so the sequencer's XSPICE devices need not hold

@@ -154,7 +154,7 @@ Program stress over the pulse. The selected antifuse is judged over the 10 us th
 | oxide | limit | how it is held |
 |---|---|---|
 | selected AF | at least 2.95 V | VWP within 10 mV of VPP and CH within 10 mV of VSS |
-| unselected AF, programmed row | at most 2.6 V | CH at least 1.0 V at VPP 3.6 V, from precharge plus boost. The cell current needs only 6 uA, so R_path may grow well past 6 kOhm if AT and BM must shrink for the boost |
+| unselected AF, programmed row | at most 2.6 V | CH at least 1.0 V at VPP 3.6 V, from precharge plus boost. The cell current needs only 6.4 uA (the 3.6 uA trip, the 2 uA margin and the sense offset), so R_path may grow well past 6 kOhm if AT and BM must shrink for the boost |
 | AT | at most 1.32 V | MID at most VGBM - Vt(hv) |
 | logic, decoder, sense | at most 1.32 V | static during the pulse |
 | BM, drivers, biases | at most 3.6 V | VPP = 3.6 V at fast leaves no room above the rail |
