@@ -11,7 +11,7 @@ The sequencer raised SAEN on the same clock edge as word 0's precharge, so word 
 | slow, -40 C, pattern 0 | 0.02 % | 0.20 % | 0.53 % |
 | slow, 125 C, 1.08 V, pattern 0 | 0.43 % | 1.78 % | 1.34 % |
 
-Word 1 against word 15 gave 0.00 % for all three lines in the same runs, so only word 0 is affected. Every bit still read correctly, but word 0 was judged against a trip point that had not settled.
+Word 1 against word 15 gave 0.00 % for all three lines in the slow runs, so only word 0 is affected. Every bit still read correctly, but word 0 was judged against a trip point that had not settled.
 
 ## Cause
 
