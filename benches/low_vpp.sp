@@ -6,9 +6,15 @@ Finbrak read at the lowest VPP that asserts READY: words 5 and 6 of the checkerb
 .param vdd=1.2 vpp=3.3
 
 * SUPPLIES
+* The DC sweep of vsweep takes VPP from 3.2 V down to 2.0 V and back, so READY releases and then
+* asserts on its own branch, and every point starts from the last. An operating point at 2.0 V
+* alone does not converge at slow -40 C. For the read, vsweep holds VPP at the threshold and
+* vapproach brings VPP down to it from the corner's level in the first 100 ns.
 vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 0.5
-vvpp vpp_source 0 {vpp}
+vsweep sweep 0 0
+vapproach approach 0 dc 0 pwl(0 1 100n 0)
+bvpp vpp_source 0 v=2+abs(v(sweep)-1.2)+v(approach)*({vpp}-2-abs(v(sweep)-1.2))
 rvpp vpp_source vpp 2
 vtester tester 0 {vdd}
 
@@ -17,13 +23,14 @@ iiref iref 0 12u
 riref iref 0 10meg
 
 * PIN DRIVERS
-* The sense stays enabled from the start, so its bias lines begin at their operating points.
+* The sense stays enabled from the start, so its bias lines begin at their operating points. The
+* first word line waits 200 ns after VPP reaches the threshold, for the blocking bias to follow.
 * Each word has 20 ns of address and precharge, 40 ns of word line and 40 ns of recovery.
 vsaen saen_in 0 {vdd}
-vpre_n pre_n_in 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd})
-vwlen wlen_in 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0)
-va0 a0_in 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-va1 a1_in 0 pwl(0 0 100n 0 100.1n {vdd})
+vpre_n pre_n_in 0 pwl(0 0 320n 0 320.1n {vdd} 400n {vdd} 400.1n 0 420n 0 420.1n {vdd})
+vwlen wlen_in 0 pwl(0 0 320n 0 320.1n {vdd} 360n {vdd} 360.1n 0 420n 0 420.1n {vdd} 460n {vdd} 460.1n 0)
+va0 a0_in 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
+va1 a1_in 0 pwl(0 0 400n 0 400.1n {vdd})
 va2 a2_in 0 {vdd}
 xbsaen saen saen_in tester 0 sg13g2_buf_4
 xbpre_n pre_n pre_n_in tester 0 sg13g2_buf_4
@@ -54,32 +61,35 @@ xreadyload ready_seen ready tester 0 sg13g2_buf_1
 .control
 set filetype=binary
 
-* READY THRESHOLD
-* VPP sweeps up from below the release threshold, so READY leaves its low branch where it asserts.
-dc vvpp 2.0 3.2 5m
+* READY THRESHOLDS
+dc vsweep 0 2.4 5m
 let half = vdd_level / 2
 let threshold = -1
+let release = -1
+meas dc release find v(vpp) when v(ready)=$&half fall=1
 meas dc threshold find v(vpp) when v(ready)=$&half rise=1
-if threshold < 0
-  echo "Error: READY does not assert below 3.2 V of VPP"
+if threshold < 0 or release < 0
+  echo "Error: READY does not release and assert again between 2.0 and 3.2 V of VPP"
   quit
 end
+echo "vpp_release_v = $&release"
 echo "vpp_ready_v = $&threshold"
 
 * READ AT THAT VPP
-alter @vvpp[dc] = $&threshold
-tran 0.1n 200n 0 2n
+let base = threshold - 0.8
+alter @vsweep[dc] = $&base
+tran 0.1n 500n 0 2n
 let done = time[length(time) - 1]
-if done < 199n
+if done < 499n
   echo "Error: the read stopped at $&done s"
   quit
 end
 let bit_errors = 0
 foreach word 5 6
   if $word eq 6
-    let sample = 160n
+    let sample = 460n
   else
-    let sample = 60n
+    let sample = 360n
   end
   foreach column 0 1 2 3 4 5 6 7
     set name = xaf{$word}_{$column}

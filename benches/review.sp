@@ -16,9 +16,8 @@ Finbrak review cases: illegal pins, a ruptured cell, VDD lost in a pulse and pow
 * Case 5: VPP up first, then VDD over 100 us, with every pin low.
 * Cases 1 and 2 run their three sequences 3.6 us apart. Pulses other than case 4's are 1.5 us long.
 
-* A tight truncation-error tolerance, as in the program bench. A relative tolerance of 1e-3 takes
-* 40 % off the run and moves the oxide figures by under 3 mV (case 3 at the fast corner).
-.option trtol=1 reltol=1e-3
+* A tight truncation-error tolerance, as in the program bench
+.option trtol=1
 
 * SUPPLIES
 .if (case == 4)
@@ -162,6 +161,16 @@ vspan span 0 pwl(0 0 0.1u 0 0.101u 1 11.2u 1 11.201u 0)
 set filetype=binary
 
 * RUN
+* A relative tolerance of 1e-3 takes 40 % off a run and moves the oxide figures by under 3 mV
+* (case 3 at the fast corner). Cases 2 and 5 keep 1e-4, because at 1e-3 they stop with too small
+* a time step on node vdd: case 2 as VWP falls after WLEN ends its pulse, case 5 as the VPP clamp
+* releases at sf.
+if case_number = 2 or case_number = 5
+  option reltol=1e-4
+else
+  option reltol=1e-3
+end
+
 * Case 3 stops halfway through its pulse and ruptures the selected antifuse.
 if case_number = 3
   stop when time = 1.85u
@@ -170,6 +179,13 @@ if case_number = 3
   resume
 else
   tran 0.5n $&run_end 0 $&step_limit
+end
+
+* A run that stops early gives no figure and leaves no raw file for the stress measurement.
+let done = time[length(time) - 1]
+if done < run_end - 1n
+  echo "Error: the run stopped at $&done s"
+  quit
 end
 write review.raw
 
