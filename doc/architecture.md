@@ -39,7 +39,7 @@ The row drivers take their high level from one switched rail, VWP, in the gate_s
 - VWP = VPP through an sg13_hv pMOS during a program pulse (FIRE high). The pMOS gate moves slowly, so VWP rises from VDD to VPP and falls back in 20 to 100 ns. This is the only slow edge in the macro.
 - VWPHI (VDD domain) is high while VWP is above its threshold, about VDD + |Vt(hv pMOS)|: 1.85 to 1.92 V in the block bench, well under the 2.6 V that an unselected antifuse may see.
 
-Each switch gate is slewed by a limited current against a Miller capacitor to VWP, so the ramps hold their 40 to 70 ns over load and corner. That is a local feedback loop around each switch, and its stability with a load step is to be shown at every corner.
+Each switch gate is slewed by a limited current against a Miller capacitor to VWP, so the ramps hold their 40 to 70 ns over load and corner. That is a local feedback loop around each switch. Its stability is judged by the row gate_supply_stability on benches/stability.sp, which steps a 100 uA load on and off in each ramp with the 16 row drivers and a programmed row as load.
 
 A row driver connects its gate line to VWP while ROWON\<r\> is high, otherwise to VSS. Because a row switches only while VWP = VDD (the interlock holds the row through a pulse and its discharge), no row driver needs a slow edge of its own. In a read the row's pMOS alone is too weak at VWP = 1.08 V, so an sg13_hv nMOS with its gate at VPP joins WP to VWP beside it.
 
@@ -69,7 +69,7 @@ After a rupture the column pull-down, a saturated nMOS of about 100 uA, limits t
 
 ## Power-up and supplies
 
-VPP may come up before VDD. The vpp_clamp block detects an absent VDD in the VPP domain and forces every level shifter's latch (16 row drivers and the gate supply), not only its output, to the off state, with hysteresis, until VDD has been good for a delay. The supply_monitor gives READY in the VDD domain when VPP is above its threshold (asserted by 2.95 V, released above 2.2 V, at every corner), IREF is present and the VPP clamp has released the level shifters. The sequencer holds DONE low until READY, and reads every word again whenever READY rises, so a late VPP or a missing IREF never leaves wrong trims behind a high DONE.
+VPP may come up before VDD. The vpp_clamp block detects an absent VDD in the VPP domain and forces every level shifter's latch (16 row drivers and the gate supply), not only its output, to the off state, with hysteresis, until VDD has been good for a delay. The supply_monitor gives READY in the VDD domain when VPP is above its threshold (asserted by 2.95 V, released above 2.2 V, at every corner), IREF is present and the VPP clamp has released the level shifters. The sequencer holds DONE low until READY, and reads every word again whenever READY rises, so a late VPP or a missing IREF never leaves wrong trims behind a high DONE. READY does not watch VDD, since the macro has no absolute voltage reference. In a 100 us VDD ramp with VPP already up, READY rose at VDD = 0.92 V at sf -40 C and 0.76 V at fs 125 C (review bench, case 5), so the chip's power-on reset must hold the sequencer's reset until VDD is in range.
 
 ## Changes from the published cell
 
@@ -105,7 +105,7 @@ One block a file, hand-written SPICE under `cells/`. Port orders below are bindi
 
 Column c is instance xcol\<c\> of the array (xarray in the macro), and its row r cell is xcell\<r\> inside it.
 
-There is no self-biased block: every bias comes from IREF, from VPP through rppd resistors, or from VDD. The only feedback is the Miller slew control of the gate supply's two switches, whose stability with a load step is still to be shown (signoff/pending).
+There is no self-biased block: every bias comes from IREF, from VPP through rppd resistors, or from VDD. The only feedback is the Miller slew control of the gate supply's two switches, judged by gate_supply_stability.
 
 ## Macro ports
 
