@@ -22,7 +22,9 @@ Finbrak is a 16-word by 8-bit one-time-programmable trim ROM for IHP SG13G2. Eac
 
 ## Read
 
-A read selects a word with A, holds PRE_N low to precharge the sense nodes, then raises WLEN with PRE_N high. The selected row's word line and gate line go to VDD, and each programmed cell drives about 10 uA into its bitline. The column sense amplifiers compare the current with a copy of IREF (trip at 3.6 uA) and Q is valid within the access time after the word line rises. SAEN must be high for the whole read, and the sequencer keeps it high through a pass.
+A read selects a word with A, holds PRE_N low to precharge the sense nodes, then raises WLEN with PRE_N high. The selected row's word line and gate line go to VDD, and each programmed cell drives about 10 uA into its bitline. The column sense amplifiers compare the current with a copy of IREF (trip at 3.6 uA) and Q is valid within the access time after the word line rises. SAEN must be high for the whole read, and at least 320 ns before the first word line of a pass, so that the bias lines have settled. The sequencer raises it 16 clock cycles ahead of word 0 and keeps it high through a pass.
+
+READY says that VPP is above its threshold, IREF is present and the VPP clamp has released the level shifters. It does not watch VDD, which can be as low as 0.76 V when READY rises in a slow VDD ramp, so the chip's power-on reset must hold the sequencer in reset until VDD is within its range.
 
 ## Program
 
@@ -49,4 +51,4 @@ The macro ignores STROBE unless PGM and WLEN are high and exactly one D bit is s
 
 ## Characteristics
 
-The figures, their limits and the runs that made them are in the README's table of results. Every figure there comes from the schematic with estimated wire loads; the column layout is not drawn yet.
+The figures, their limits and the runs that made them are in the README's table of results. The column is drawn (doc/otp_column_layout.md), and every whole-circuit figure there comes from its extracted netlist in all eight columns, with the other blocks as schematics with estimated wire loads.
