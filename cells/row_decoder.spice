@@ -36,21 +36,36 @@ xmanybuf MANY MANY_N VDD VSS rd_inv
 xnone NONE QUAD_ANY0 QUAD_ANY1 VDD VSS rd_nor2
 xsingle SINGLE MANY NONE VDD VSS rd_nor2 wp=1.5u
 
-* WORD-LINE ENABLE DELAY
-* WLEN rising charges a MIM capacitor through the rppd, so FIRE waits for the row to precharge. WLEN falling resets
-* the ramp through the nMOS at once. A MOS capacitor here returned to VDD stopped ngspice with too small a time
-* step as its gate left inversion, so the linear MIM is used.
-xwlen_inv WLEN_N WLEN VDD VSS rd_inv
-xwlen_charge WLEN_CHARGE WLEN_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PRECHARGE DELAY
+* ARM is WLEN and PGM while the row is neither discharging nor ramping down after a
+* pulse. Its rise charges a MIM capacitor through the rppd, so FIRE waits for the row's
+* channel nodes to precharge from the bitlines, whichever pin came last. FIRE falling
+* resets the ramp at once, so STROBE cannot start another pulse before the discharge
+* has ended and the delay has run again. A MOS capacitor here returned to VDD stopped
+* ngspice with too small a time step as its gate left inversion, so the linear MIM is used.
+xgo_n GO_N FIRE HOLD_N VDD VSS rd_nor2
+xgo GO GO_N VDD VSS rd_inv
+xarm ARM_N WLEN PGM GO VDD VSS rd_nand3
+xarm_charge ARM_CHARGE ARM_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 830 kOhm and 420 fF
-xwlen_res WLEN_CHARGE WLEN_RAMP VSS rppd w=0.5u l=1600u
-xwlen_reset WLEN_RAMP WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwlen_cap WLEN_RAMP VSS cap_cmim w=16.5u l=16.5u
-xwlen_sense WLEN_RAMP_N WLEN_RAMP VDD VSS rd_inv wn=1u wp=1u l=0.5u
-xwlen_delayed WLEN_DELAYED WLEN_RAMP_N VDD VSS rd_inv
+xarm_res ARM_CHARGE ARM_RAMP VSS rppd w=0.5u l=1600u
+xarm_reset ARM_RAMP ARM_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xarm_cap ARM_RAMP VSS cap_cmim w=16.5u l=16.5u
+* FIRE follows this crossing directly when STROBE is already high. With a 0.5 um sense
+* inverter, or without the wire loads on its two outputs, ngspice stopped there with too
+* small a time step.
+xarm_sense ARM_RAMP_N ARM_RAMP VDD VSS rd_inv wn=1u wp=1u
+xarm_delayed ARM_DELAYED ARM_RAMP_N VDD VSS rd_inv
+xcarm_ramp_n ARM_RAMP_N VSS cparasitic c=5f
+xcarm_delayed ARM_DELAYED VSS cparasitic c=5f
 
 * FIRE AND PULSE ACTIVE
-xfiregate FIRE_N PGM WLEN STROBE SINGLE WLEN_DELAYED VDD VSS rd_nand5
+* STROBE reaches the stack through 100 kOhm, which slows its edge to about 0.5 ns, and it
+* drives the device next to VSS. It falls first at the end of a pulse, so the inner nodes
+* above it follow FIRE_N up before ARM_DELAYED falls. With STROBE in the middle of the stack,
+* the nodes below it were left floating at VSS and kicked 0.1 V under it.
+xstrobe_res STROBE STROBE_SLOW VSS rppd w=0.5u l=190u
+xfiregate FIRE_N PGM WLEN SINGLE ARM_DELAYED STROBE_SLOW VDD VSS rd_nand5
 xfire FIRE FIRE_N VDD VSS rd_inv wn=1u wp=2u
 xcfire FIRE VSS cparasitic c=5f
 xpulse PA_N FIRE VWPHI VDD VSS rd_nor2 wn=1u wp=3u
@@ -71,6 +86,15 @@ xdis_latch DIS_N DIS DIS_KEEP FIRE VDD VSS rd_aoi21
 xdis_buf DIS DIS_N VDD VSS rd_inv wn=1u wp=2u
 xhold HOLD_N PA DIS VDD VSS rd_nor2 wn=1u wp=3u
 xholdbuf HOLD HOLD_N VDD VSS rd_inv wn=1u wp=2u
+
+* PROGRAM NET WIRE LOADS
+* HOLD and HOLD_N run past the twelve latches, the column nets across the eight column
+* slices, about 60 and 40 um of Metal1.
+xchold HOLD VSS cparasitic c=10f
+xchold_n HOLD_N VSS cparasitic c=10f
+xcpa PA VSS cparasitic c=3f
+xcpa_n PA_N VSS cparasitic c=3f
+xcdis DIS VSS cparasitic c=3f
 
 * ADDRESS LATCHES
 xaddress0 ADDR0 ADDR_N0 A0 HOLD HOLD_N VDD VSS rd_latch
@@ -139,6 +163,9 @@ xcwl15 WL15 VSS cparasitic c=6f
 xenable ENABLE_N PGM DIS VDD VSS rd_nor2 wn=1u wp=3u
 xenablebuf ENABLE ENABLE_N VDD VSS rd_inv wn=1u wp=2u
 xdischarge DISCHARGE_N DIS PA_N VDD VSS rd_nand2 wn=1u wp=1u
+xcenable ENABLE VSS cparasitic c=6f
+xcsingle SINGLE VSS cparasitic c=6f
+xcdischarge DISCHARGE_N VSS cparasitic c=6f
 xcolumn0 PD0 PU0 DATA0 SINGLE DISCHARGE_N ENABLE VDD VSS rd_column
 xcolumn1 PD1 PU1 DATA1 SINGLE DISCHARGE_N ENABLE VDD VSS rd_column
 xcolumn2 PD2 PU2 DATA2 SINGLE DISCHARGE_N ENABLE VDD VSS rd_column

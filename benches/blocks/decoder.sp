@@ -235,7 +235,7 @@ xlfire fire_load FIRE VDD 0 sg13g2_inv_2
 .control
 save wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rowon0 rowon1 rowon2 rowon3 rowon4 rowon5 rowon6 rowon7 rowon8 rowon9 rowon10 rowon11 rowon12 rowon13 rowon14 rowon15
 save pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 fire wlen strobe pgm vwphi vdd a0
-save xdec.pa xdec.dis xdec.wlen_delayed xdec.wlen_ramp xdec.dis_ramp
+save xdec.pa xdec.dis xdec.arm_delayed xdec.arm_ramp xdec.dis_ramp
 tran 100p 4700n 0 500p
 
 * CODES
@@ -294,7 +294,7 @@ meas tran read_pu max pu_code from=1500n to=1615n
 
 * WLEN DELAY WITH STROBE
 meas tran wlen_delay trig v(wlen) val=$&half rise=6 targ v(fire) val=$&half rise=1
-meas tran wlen_delayed_fall trig v(wlen) val=$&half fall=6 targ v(xdec.wlen_delayed) val=$&half td=1500n fall=1
+meas tran arm_reset trig v(strobe) val=$&half fall=1 targ v(xdec.arm_delayed) val=$&half td=1500n fall=1
 meas tran setup_wl_row find wl_row at=1690n
 meas tran setup_wl_count find wl_count at=1690n
 meas tran setup_rowon_row find rowon_row at=1690n
@@ -503,7 +503,7 @@ meas tran two_bits_fire_max max fire_level from=4440n to=4520n
 meas tran two_bits_pd_max max pd_code from=4160n to=4700n
 meas tran two_bits_pu_min min pu_code from=4200n to=4540n
 
-meas tran wlen_ramp_max max v(xdec.wlen_ramp)
+meas tran arm_ramp_max max v(xdec.arm_ramp)
 meas tran dis_ramp_max max v(xdec.dis_ramp)
 meas tran wl_max max v(wl5)
 .endc
