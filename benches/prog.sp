@@ -6,9 +6,12 @@ Finbrak program bench: one bit at row 5, column 2 of a checkerboard array
 * Checkerboard: row 5 has programmed cells at odd columns, column 2 at even rows
 .param pattern=0 ron=50e3
 .param vdd=1.2 vpp=3.3
+* sense_on = 1 holds SAEN high and PRE_N low through the pulse, which the macro must ignore
+.param sense_on=0
 
 * A tight truncation-error tolerance, because the default stops with a too small time step
-* as the gate line falls through the VWPHI threshold.
+* as the gate line falls through the VWPHI threshold. A relative tolerance of 1e-3 halved the run
+* at typical, but stopped at sf where VWP falls back, so the project's 1e-4 stays.
 .option trtol=1
 
 * SUPPLIES
@@ -38,11 +41,15 @@ xbd2 d2 d2_in tester 0 sg13g2_buf_4
 xbpgm pgm pgm_in tester 0 sg13g2_buf_4
 xbwlen wlen wlen_in tester 0 sg13g2_buf_4
 xbstrobe strobe strobe_in tester 0 sg13g2_buf_4
+* With sense_on the sense pins turn on at 50 ns, before PGM, so the operating point is the usual one.
+vpre_n pre_n_in 0 pwl(0 {vdd} 50n {vdd} 51n {(1-sense_on)*vdd})
+vsaen saen_in 0 pwl(0 0 50n 0 51n {sense_on*vdd})
+xbpre_n pre_n pre_n_in tester 0 sg13g2_buf_4
+xbsaen saen saen_in tester 0 sg13g2_buf_4
 xtielow zero tester 0 sg13g2_tielo
-xtiehigh one tester 0 sg13g2_tiehi
 
 * MACRO
-xdut vdd vpp 0 a0 zero a2 zero wlen one zero pgm strobe zero zero d2 zero zero zero zero zero iref
+xdut vdd vpp 0 a0 zero a2 zero wlen pre_n saen pgm strobe zero zero d2 zero zero zero zero zero iref
 + q0 q1 q2 q3 q4 q5 q6 q7 ready finbrak
 
 * OUTPUT LOADS

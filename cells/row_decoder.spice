@@ -1,7 +1,8 @@
 .subckt row_decoder WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + ROWON0 ROWON1 ROWON2 ROWON3 ROWON4 ROWON5 ROWON6 ROWON7 ROWON8 ROWON9 ROWON10 ROWON11
 + ROWON12 ROWON13 ROWON14 ROWON15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PU0 PU1 PU2 PU3 PU4 PU5
-+ PU6 PU7 FIRE A0 A1 A2 A3 WLEN PGM STROBE D0 D1 D2 D3 D4 D5 D6 D7 VWPHI VDD VSS
++ PU6 PU7 FIRE A0 A1 A2 A3 WLEN PGM STROBE D0 D1 D2 D3 D4 D5 D6 D7 VWPHI SAEN PRE_N SAEN_ON
++ PRE_N_ON VDD VSS
 
 * INPUT PULL-DOWNS
 * Long channels hold each pull-down near 2 uA while its pin is driven high.
@@ -142,22 +143,25 @@ xrow12 WL12 ROWON12 ROWEN PREDEC_LO0 PREDEC_HI3 VDD VSS rd_row
 xrow13 WL13 ROWON13 ROWEN PREDEC_LO1 PREDEC_HI3 VDD VSS rd_row
 xrow14 WL14 ROWON14 ROWEN PREDEC_LO2 PREDEC_HI3 VDD VSS rd_row
 xrow15 WL15 ROWON15 ROWEN PREDEC_LO3 PREDEC_HI3 VDD VSS rd_row
-xcwl0 WL0 VSS cparasitic c=6f
-xcwl1 WL1 VSS cparasitic c=6f
-xcwl2 WL2 VSS cparasitic c=6f
-xcwl3 WL3 VSS cparasitic c=6f
-xcwl4 WL4 VSS cparasitic c=6f
-xcwl5 WL5 VSS cparasitic c=6f
-xcwl6 WL6 VSS cparasitic c=6f
-xcwl7 WL7 VSS cparasitic c=6f
-xcwl8 WL8 VSS cparasitic c=6f
-xcwl9 WL9 VSS cparasitic c=6f
-xcwl10 WL10 VSS cparasitic c=6f
-xcwl11 WL11 VSS cparasitic c=6f
-xcwl12 WL12 VSS cparasitic c=6f
-xcwl13 WL13 VSS cparasitic c=6f
-xcwl14 WL14 VSS cparasitic c=6f
-xcwl15 WL15 VSS cparasitic c=6f
+* WORD-LINE WIRE
+* The drawn columns carry each word line's metal 3 across the array; this is the route from the
+* decoder to the first column, about 15 um.
+xcwl0 WL0 VSS cparasitic c=2f
+xcwl1 WL1 VSS cparasitic c=2f
+xcwl2 WL2 VSS cparasitic c=2f
+xcwl3 WL3 VSS cparasitic c=2f
+xcwl4 WL4 VSS cparasitic c=2f
+xcwl5 WL5 VSS cparasitic c=2f
+xcwl6 WL6 VSS cparasitic c=2f
+xcwl7 WL7 VSS cparasitic c=2f
+xcwl8 WL8 VSS cparasitic c=2f
+xcwl9 WL9 VSS cparasitic c=2f
+xcwl10 WL10 VSS cparasitic c=2f
+xcwl11 WL11 VSS cparasitic c=2f
+xcwl12 WL12 VSS cparasitic c=2f
+xcwl13 WL13 VSS cparasitic c=2f
+xcwl14 WL14 VSS cparasitic c=2f
+xcwl15 WL15 VSS cparasitic c=2f
 
 * COLUMN CONTROL
 xenable ENABLE_N PGM DIS VDD VSS rd_nor2 wn=1u wp=3u
@@ -166,6 +170,15 @@ xdischarge DISCHARGE_N DIS PA_N VDD VSS rd_nand2 wn=1u wp=1u
 xcenable ENABLE VSS cparasitic c=6f
 xcsingle SINGLE VSS cparasitic c=6f
 xcdischarge DISCHARGE_N VSS cparasitic c=6f
+
+* SENSE INTERLOCK
+* SAEN and PRE_N reach the array only while PGM and DIS are low, so that the clamp and the precharge never
+* feed a bitline that a pulse or its discharge pulls low.
+xsaen_gate SAEN_GATE_N SAEN ENABLE_N VDD VSS rd_nand2
+xsaen_on SAEN_ON SAEN_GATE_N VDD VSS rd_inv
+xprecharge PRECHARGE PRE_N VDD VSS rd_inv
+* eight precharge gates and the row of metal 3 across the columns
+xprecharge_on PRE_N_ON PRECHARGE ENABLE_N VDD VSS rd_nand2 wn=1.4u wp=2u
 xcolumn0 PD0 PU0 DATA0 SINGLE DISCHARGE_N ENABLE VDD VSS rd_column
 xcolumn1 PD1 PU1 DATA1 SINGLE DISCHARGE_N ENABLE VDD VSS rd_column
 xcolumn2 PD2 PU2 DATA2 SINGLE DISCHARGE_N ENABLE VDD VSS rd_column

@@ -52,7 +52,7 @@ CROSSINGS = {
 # RULES
 # ("same", pattern): every figure whose name matches holds the reference run's logic value (rounded).
 # ("min", name, value) and ("max", name, value): the block's own requirement, in the bench's units.
-LOGIC = r".*_(row|count|pd|pu|fire|pa|dis|off)$|two_bits_.*"
+LOGIC = r".*_(row|count|pd|pu|fire|pa|dis|off)$|two_bits_.*|sense_.*"
 RULES = {
     "decoder": [("same", LOGIC), ("min", "wlen_delay", 100e-9)],
     "power_up": [("max", "wp0_max", 0.3), ("max", "wp1_max", 0.3), ("min", "hold_min_early", "0.95*vpp")],

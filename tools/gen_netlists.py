@@ -55,10 +55,11 @@ def macro():
         "",
         "* DECODER AND INTERLOCK",
         f"xdecoder {bus('WL', ROWS)} {bus('ROWON', ROWS)} {bus('PD', COLUMNS)} {bus('PU', COLUMNS)} FIRE "
-        f"{bus('A', 4)} WLEN PGM STROBE {bus('D', 8)} VWPHI VDD VSS row_decoder",
+        f"{bus('A', 4)} WLEN PGM STROBE {bus('D', 8)} VWPHI SAEN PRE_N SAEN_ON PRE_N_ON VDD VSS row_decoder",
         "",
         "* ARRAY",
-        f"xarray {ARRAY_PORTS} finbrak_array",
+        "* Its sense pins come through the decoder's interlock.",
+        f"xarray {ARRAY_PORTS.replace(' PRE_N SAEN ', ' PRE_N_ON SAEN_ON ')} finbrak_array",
         ".ends finbrak",
         "",
     ]

@@ -64,7 +64,7 @@ xcvwphi VWPHI 0 cparasitic c=10f
 xdec WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ROWON0 ROWON1
 + ROWON2 ROWON3 ROWON4 ROWON5 ROWON6 ROWON7 ROWON8 ROWON9 ROWON10 ROWON11 ROWON12 ROWON13
 + ROWON14 ROWON15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PU0 PU1 PU2 PU3 PU4 PU5 PU6 PU7 FIRE A0
-+ A1 A2 A3 WLEN PGM STROBE D0 D1 D2 D3 D4 D5 D6 D7 VWPHI VDD 0 row_decoder
++ A1 A2 A3 WLEN PGM STROBE D0 D1 D2 D3 D4 D5 D6 D7 VWPHI SAEN PRE_N SAEN_ON PRE_N_ON VDD 0 row_decoder
 
 * WORD-LINE LOADS
 * eight access gates a row, drains and sources on the grounded bitlines
@@ -197,6 +197,14 @@ xat15_5 0 WL15 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xat15_6 0 WL15 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xat15_7 0 WL15 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* SENSE PINS
+* SAEN high and PRE_N low throughout, so that SAEN_ON and PRE_N_ON show the interlock alone.
+vsaen SAEN 0 {vdd}
+vpre_n PRE_N 0 0
+* the reference's enable inverter, and eight precharge gates with their metal
+xcsaen_on SAEN_ON 0 cparasitic c=5f
+xcpre_n_on PRE_N_ON 0 cparasitic c=30f
+
 * NEXT-STAGE LOADS
 xlrowon0 rowon_load0 ROWON0 VDD 0 sg13g2_inv_1
 xlrowon1 rowon_load1 ROWON1 VDD 0 sg13g2_inv_1
@@ -252,6 +260,14 @@ let pu_code = (1 * v(pu0) + 2 * v(pu1) + 4 * v(pu2) + 8 * v(pu3) + 16 * v(pu4) +
 let fire_level = v(fire) / vh
 let pa_level = v(xdec.pa) / vh
 let dis_level = v(xdec.dis) / vh
+let saen_level = v(saen_on) / vh
+let precharge_level = v(pre_n_on) / vh
+
+* SENSE INTERLOCK
+meas tran sense_read_saen find saen_level at=1520n
+meas tran sense_read_pre_n find precharge_level at=1520n
+meas tran sense_program_saen max saen_level from=1700n to=3900n
+meas tran sense_program_pre_n min precharge_level from=1700n to=3900n
 
 * POWER-UP
 * Below about 0.5 V no device conducts and every node floats near mid-supply, so the check starts at 0.6 VDD.
