@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times before design work, each time by reviewers who had taken no part in it and had only the specification and the plan. They worked concrete cases through the plan and reported faults with their failing cases. The fixes are folded into ``doc/architecture.md``. No limit of the specification was eased.
 
-Findings are listed in three groups: the first review of the plan (R), a second reading of that plan (S), and the review of the changed plan that reads with VDD on the gate line (C). A covering run named "pending" is listed in ``signoff/pending``.
+Findings are listed in five groups: the first review of the plan (R1 to R14), a second reading of that plan (S), the review of the changed plan that reads with VDD on the gate line (C), later findings on the plan (R15 to R18) and the review of the first build (B). A covering run named "pending" is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -46,17 +46,17 @@ First review
      - serious
      - STROBE during a read would raise a gate line to VPP with the bitlines near VSS and program the word.
      - The gate line rises only for PGM, WLEN, STROBE and exactly one D bit, with weak pull-downs on PGM and STROBE.
-     - pending: a bench for each illegal pin combination
+     - review bench (benches/review.sp) case 1 at fast: rows review_programmed, review_row_unselected, review_thin_oxide, review_thick_oxide
    * - R7
      - serious
      - VPP first and a slow VDD ramp leave the level shifters in random states, and random rows rise to VPP.
      - vpp_clamp forces every level shifter's latch, with hysteresis, until VDD has been good for a delay.
-     - benches/blocks/power_up.sp; pending: a macro power-up bench at sf -40 C and fs 125 C
+     - benches/blocks/power_up.sp; review bench case 5 at sf -40 C and fs 125 C: rows power_up_programmed, power_up_row_unselected, power_up_thin_oxide, power_up_thick_oxide, power_up_ready
    * - R8
      - serious
      - With two D bits the first rupture sags the gate line and starves the second cell.
      - One bit per pulse by the interlock, and the current limit sits in the column pull-down.
-     - pending: prog bench with a ruptured selected cell and with two D bits
+     - review bench case 1 (two D bits) and case 3 (the selected cell ruptured to 5 kOhm halfway through its pulse) at fast
    * - R9
      - minor
      - IREF is drawn from VDD and was missing from the supply budget.
@@ -127,7 +127,7 @@ Review of the changed plan
      - serious
      - The after-pulse discharge was lost when a pulse ended by WLEN falling early, by A changing or by PGM falling. The unselected channel nodes, charged to about 3.6 V, were left under a gate line at VSS: 2.67 to 2.77 V on the antifuses at every corner, and 1.56 V on AT at ff 125 C.
      - A discharge latch DIS, set by FIRE and cleared a fixed delay after VWPHI falls. While PA or DIS is high the address and D latches stay closed, the latched row stays on, and the column drivers stay on whatever PGM does.
-     - benches/blocks/decoder.sp (each case at typical); pending: prog bench variants for each early end
+     - benches/blocks/decoder.sp (each case at typical); review bench case 2 at fast (A changing, PGM and WLEN falling mid-pulse)
    * - C2
      - serious
      - The stress window skipped the peak of the unselected antifuse stress, which comes just after the rising ramp of VWP (2.64 V against 2.03 V inside the window in one worked case).
@@ -171,10 +171,98 @@ Review of the changed plan
    * - C10
      - minor
      - READY can assert below VPP = 3.0 V, where reads are not verified.
-     - Still open: a read bench at the lowest READY threshold of each corner.
-     - pending
+     - A read at the lowest VPP at which READY asserts, found by a DC sweep of VPP at each run's corner.
+     - low_vpp bench, row read_low_vpp (slow, -40 and 125 C)
    * - C11
      - minor
      - VDD lost during a pulse drops the gate line straight to VSS over charged channel nodes.
      - The datasheet requires VDD in range while PGM is high.
-     - pending: a power-fail bench
+     - review bench case 4 at fast (VDD lost 0.5 us before a 10 us pulse ends)
+
+Later findings on the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R15
+     - serious
+     - The precharge delay followed WLEN alone. A second pulse 100 ns after the first, or PGM and STROBE rising together while WLEN had long been high, started FIRE with the unselected channel nodes unprecharged (2.22 V on an unselected antifuse at fs in the first build, FIRE 0.14 ns after the pins).
+     - The delay now follows ARM = WLEN and PGM and (FIRE or not (PA or DIS)), so the end of any pulse and its discharge reset it, and it recharges only once DIS has cleared, which also gives STROBE a minimum low time. FIRE now comes 217 to 485 ns after the pins over the corners.
+     - prog_repeat bench (benches/prog_repeat.sp): a read with WLEN high followed by PGM and STROBE together, then a second STROBE 100 ns after the first; row repeat_row_unselected at slow and fs
+   * - R16
+     - serious
+     - SAEN rose on the edge of word 0's precharge, and VPB and VCLAMP were still 1.8 % and 1.3 % away from their settled levels at word 0's latch (ss, 125 C, 1.08 V).
+     - The sequencer raises SAEN 16 cycles (320 ns) ahead of word 0 (doc/failures/bias-settling-at-first-latch.md).
+     - read bench, row bias_settled (word 0 against word 14, at most 1 %, every corner); tests/rtl/finbrak_seq_tb.sv
+   * - R17
+     - serious
+     - PGM reached only the decoder, so SAEN high and PRE_N low during a pulse fed about 40 uA into the selected bitline against the pull-down (2.905 V on the selected antifuse at slow).
+     - The decoder gates SAEN and PRE_N with not (PGM or DIS) before they reach the array.
+     - prog bench with SAEN high and PRE_N low from before PGM rises, row program_sense_on at slow; benches/blocks/decoder.sp (sense_program_saen, sense_program_pre_n)
+   * - R18
+     - minor
+     - The stress budget gave a 6 uA floor for the cell current; with the 3.6 uA trip, the 2 uA margin and the offset it is 6.4 uA.
+     - Corrected in doc/architecture.md.
+     - none needed
+
+Review of the first build
+-------------------------
+
+Runs of the first build's netlists at the typical and fast corners and a reading of its decks found these faults, which are repairs of circuits and benches rather than changes of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - B1
+     - serious
+     - The falling FIRE edge drove the gate supply's level-shifter node fire_off to -0.48 V (typical), so xsupply.xlpb saw 3.78 V; 4.02 V at fast.
+     - Each pull-down of the level shifter lets go only about 1.5 ns after the other side has taken hold (doc/failures/oxide-overshoot-at-fast.md, attempt 3). The row drivers' edge at WLEN is unchanged.
+     - prog bench, program_thick_oxide: met at typical, slow and sf; still unmet at fast and fs (signoff/pending)
+   * - B2
+     - serious
+     - The discharge step drove the programmed row's bitlines to -0.12 V, so the access devices saw 1.32 V (typical) and 1.39 V (fast), and the column drivers' pu_n nodes reached -0.50 V.
+     - Cascode and pull-up gates driven through 100 kOhm, and a weak sink-gate clamp, so the sink gate decays over nanoseconds.
+     - prog bench, program_thin_oxide: met at typical, slow and sf; still unmet at fast and fs (signoff/pending)
+   * - B3
+     - serious
+     - Decoder stack nodes rose 0.14 to 0.18 V past VDD at pin edges, and xfiregate.xn3 held 1.40 V for 1 ns at fast.
+     - STROBE drives the bottom device of the FIRE stack through 100 kOhm, and the program nets carry estimated wire loads.
+     - prog bench and review bench at fast
+   * - B4
+     - serious
+     - The read bench at slow -40 C with every bit programmed stopped at 51 ns in its supply ramp and still printed bit_errors = 0.
+     - The read bench starts at the operating point, so it has no ramp to stop in, and it prints no figure when its run ends early.
+     - `signoff sim signoff/finbrak.toml read --corner slow --at pattern=2`: four runs to their end, 0 bit errors
+   * - B5
+     - minor
+     - The array's antifuse resistances selected a bench pattern.
+     - The array carries r_R_C parameters only; benches/pattern.inc derives them from a bench's pattern and ron.
+     - none needed
+   * - B6
+     - minor
+     - Every run warned that 11 decoder subcircuits were defined twice.
+     - The benches include only the blocks that signoff does not supply.
+     - run logs of the read bench at slow: no redefinition warning
+   * - B7
+     - minor
+     - tools/stress.py counted the bench's kit buffers with the macro's devices.
+     - It judges the devices under the macro's instance and reports the bench's own apart; antifuses are found by their terminals, so an extracted column is judged the same way.
+     - tests/test_stress.py
+   * - B8
+     - serious
+     - CI took 63 minutes and 338 CPU minutes on 8 cores.
+     - A budget of 30 minutes and 180 CPU minutes, with each bench's CPU time in the README.
+     - CI wall and CPU time in the README
