@@ -57,7 +57,7 @@ Exactly one bit is programmed per pulse. The sequence at the pins, with the data
 A, D and WLEN must be stable at least 100 ns before STROBE rises, and VDD must stay within its range while PGM is high.
 
 The interlock, in the row_decoder block:
-- FIRE = PGM and WLEN and STROBE and exactly one D bit and WLEN delayed. The delay (at least 100 ns at every corner, on the rising edge of WLEN only) lets the unselected channel nodes of the row precharge before the gate line rises, whatever the order of the pins.
+- FIRE = PGM and WLEN and STROBE and exactly one D bit and ARM delayed, where ARM = WLEN and PGM and (FIRE or not (PA or DIS)). The delay (at least 100 ns at every corner, on the rising edge of ARM only; 268 ns at typical) lets the unselected channel nodes of the row precharge before the gate line rises, whatever the order of the pins. The end of a pulse resets ARM, and it rises again only once the discharge is over, so a second STROBE soon after the first also waits (review R15).
 - PA (pulse active) = FIRE or VWPHI.
 - DIS (discharge) is set by FIRE and cleared a fixed delay after PA falls (at least 20 ns at every corner, long enough to empty the row; 54 ns at typical in the block bench, with a MIM capacitor timing the ramp). It powers up cleared. While PA or DIS is high, the address and D latches stay closed, and the latched row stays on (WL and gate line) whatever WLEN, PGM or A do.
 - ROWON\<r\> = latched row select and (WLEN or PA or DIS). WL\<r\> follows ROWON\<r\>.

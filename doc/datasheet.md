@@ -31,7 +31,7 @@ READY says that VPP is above its threshold, IREF is present and the VPP clamp ha
 Exactly one bit is programmed per pulse, with PGM high and the sense off:
 
 1. Set A, D (one bit) and PGM with WLEN low.
-2. Raise WLEN at least 100 ns before STROBE. The macro also waits 160 to 220 ns after WLEN rises before it starts a pulse.
+2. Raise WLEN at least 100 ns before STROBE. The macro also waits 217 to 485 ns (over the corners) after WLEN and PGM are both high, and after the discharge of an earlier pulse, before it starts a pulse.
 3. Hold STROBE high for 11 us. The selected row's gate line ramps from VDD to VPP in about 50 ns and the selected antifuse sees VPP.
 4. Lower STROBE. The gate line ramps back to VDD, and the macro pulls every bitline of the row to VSS for about 50 ns to empty the unselected channel nodes.
 5. Lower WLEN at least 100 ns after STROBE, then PGM.
