@@ -162,10 +162,10 @@ set filetype=binary
 
 * RUN
 * A relative tolerance of 1e-3 takes 40 % off a run and moves the oxide figures by under 3 mV
-* (case 3 at the fast corner). Cases 2 and 5 keep 1e-4, because at 1e-3 they stop with too small
-* a time step on node vdd: case 2 as VWP falls after WLEN ends its pulse, case 5 as the VPP clamp
-* releases at sf.
-if case_number = 2 or case_number = 5
+* (case 3 at the fast corner). Cases 2, 3 and 5 keep 1e-4, because at 1e-3 they stop with too
+* small a time step on node vdd: case 2 as VWP falls after WLEN ends its pulse, case 3 at 2.71 us
+* at fast after the FIRE-delay and interlock changes, case 5 as the VPP clamp releases at sf.
+if case_number = 2 or case_number = 3 or case_number = 5
   option reltol=1e-4
 else
   option reltol=1e-3

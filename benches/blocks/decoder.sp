@@ -243,7 +243,7 @@ xlfire fire_load FIRE VDD 0 sg13g2_inv_2
 .control
 save wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rowon0 rowon1 rowon2 rowon3 rowon4 rowon5 rowon6 rowon7 rowon8 rowon9 rowon10 rowon11 rowon12 rowon13 rowon14 rowon15
 save pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 fire wlen strobe pgm vwphi vdd a0
-save xdec.pa xdec.dis xdec.arm_delayed xdec.arm_ramp xdec.dis_ramp
+save xdec.pa xdec.dis xdec.arm_delayed xdec.arm_ramp xdec.dis_ramp saen_on pre_n_on
 tran 100p 4700n 0 500p
 
 * CODES
