@@ -250,9 +250,9 @@ def read_pins():
              *STEADY_SUPPLIES,
              "* TOLERANCE",
              "* The project's relative tolerance of 1e-4 doubles this run's time points; with no supply ramp",
-             "* to pass, 1e-3 latches the same bits. The trapezoidal rule took 27% fewer Newton iterations than",
-             "* gear at slow with the same bits and an access time 4% longer.",
-             ".option reltol=1e-3 method=trap", "",
+             "* to pass, 1e-3 latches the same bits. The trapezoidal rule took 27% fewer Newton iterations,",
+             "* but stopped on its time step at fast, so the runs stay on gear.",
+             ".option reltol=1e-3", "",
              "* PIN DRIVERS"]
     for pin, intervals in pins.items():
         lines.append(source(pin, intervals))
