@@ -22,33 +22,67 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), at the corners of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 3218fe1, which ran `make test` and so `signoff run -j 8` on the whole configuration.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. The read column (otp_column) is drawn and extracted (doc/otp_column_layout.md). Every whole-circuit figure below comes from a run with the extracted column in all eight places of the array and every other block as a schematic with estimated wire loads, which signoff reports as "on the schematic" because the other blocks are not drawn; figures marked "schematic" come from runs with no extracted block. Corners are those of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 66594b1, which ran `make test` and so `signoff run -j 8` on both configurations: SIGNOFF OPEN for finbrak and SIGNOFF PASS for finbrak_column.
 
-| row | limit | figure | corners | run |
+| row | limit | figure | corners | source and run |
 |---|---|---|---|---|
-| main_typical | 0 bits | 0: word r bit r written for r = 0 to 7 (selected antifuse at least 3.30 V over its pulse, every other antifuse at most 2.05 V), all 16 words read | typical | CI run |
-| main | 0 bits | 0 at every corner: the 8 targets held at least 3.00 V (slow, sf), no other antifuse reached 2.06 V | all five | CI run |
-| read_pattern | 0 bits | 0 for both patterns | all five | CI run |
-| access | 25 ns | 3.69 ns at -40 C, 3.92 ns at 125 C, read from the operating point | slow, 1.08 V | CI run (tools/access.py) |
-| margin_programmed | 2 uA | 10.90 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | CI run |
-| margin_blank | 2 uA | 3.38 uA, least of 30 samples (fs, -40 C) | all five, -40 and 125 C, 1.08 V | CI run |
-| supply_current | 500 uA | 204 uA with every bit programmed | typical | CI run |
-| stretch_ron_200k (stretch) | 0 bits | 0 for both patterns | slow | CI run |
-| program_selected | 2.95 V | 3.30 V at typical, 3.00 V at slow and sf, 3.60 V at fast and fs | all five | CI run |
-| program_row_unselected | 2.6 V | 2.03 V at typical and slow, 1.96 to 2.00 V elsewhere | all five | CI run |
-| program_thin_oxide | 1.32 V | 1.32 V at typical, 1.20 V at slow and sf, 1.41 V at fast and 1.42 V at fs (unmet) | all five | CI run |
-| program_thick_oxide | 3.6 V | 3.45 V at slow, 3.44 V at sf; 3.78 V at typical, 4.02 V at fast and 4.03 V at fs (unmet) | all five | CI run |
-| gate_supply_stability | 10 % | not measured: no bench yet (pending) | all five | none |
+| main_typical | 0 bits | 0: word r bit r written for r = 0 to 7, all 16 words read by the sequencer | typical | extracted column, CI run |
+| main | 0 bits | 0 at every corner | all five | extracted column, CI run |
+| read_pattern | 0 bits | 0 for both patterns | all five | extracted column, CI run |
+| access | 25 ns | 4.14 ns at -40 C, 4.11 ns at 125 C | slow, 1.08 V | extracted column, CI run (tools/access.py) |
+| margin_programmed | 2 uA | 10.91 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | extracted column, CI run |
+| margin_blank | 2 uA | 3.39 uA, least of 30 samples (fs, -40 C) | all five, -40 and 125 C, 1.08 V | extracted column, CI run |
+| supply_current | 500 uA | 206 uA with every bit programmed | typical | extracted column, CI run |
+| stretch_ron_200k (stretch) | 0 bits | 0 for both patterns | slow | extracted column, CI run |
+| program_selected | 2.95 V | 3.30 V at typical, 3.00 V at slow and sf, 3.60 V at fast and fs | all five | extracted column, CI run |
+| program_row_unselected | 2.6 V | 2.04 to 2.10 V | all five | extracted column, CI run |
+| program_thin_oxide | 1.32 V | 1.28 V at typical, 1.16 V at slow and sf; 1.39 V at fast and fs (unmet) | all five | extracted column, CI run |
+| program_thick_oxide | 3.6 V | 3.41 V at typical, 3.25 V at slow, 3.27 V at sf; 3.72 V at fast and fs (unmet) | all five | extracted column, CI run |
+| gate_supply_stability | 10 % | 8.93 % at slow, 1.72 to 4.63 % elsewhere | all five | schematic, CI run (benches/stability.sp) |
+| column_read (finbrak_column) | 0 bits | 0 for both patterns, judged by signoff on the layout (DRC clean, LVS matched) | all five | extracted column alone with the reference's schematic, CI run |
 | model_access | 15 % | not measured: the real-number model is not built yet (pending) | all five | none |
 | logic_bench | 0 checks | not measured: the bench around the model is not built yet (pending) | none | none |
 | flow_violations | 0 violations | not measured: the sequencer has not been through the OpenROAD flow (pending) | none | none |
 | flow_slack_slow, flow_slack_fast | 0 ns | not measured: as flow_violations (pending) | slow and fast cell corners | none |
-| sequence_row_unselected (project) | 2.6 V | 2.03 V at typical and slow, 1.96 to 2.00 V elsewhere | all five | CI run |
-| late_vpp_read (project) | 0 bits | 0: the pass that waits for READY reads the checkerboard | typical | CI run |
-| late_vpp_done (project) | 0.1 V | 0.06 uV: DONE stays low while VPP is absent | typical | CI run |
 | logic_reset | 0 outputs | 0 | Icarus | CI run (`make logic-reset`) |
 
-The planted fault (tests/faults/column_pulldown_enable.patch) took program_selected down to 2.26 V at sf in the same run. The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C, and a blank read settles in 3.2 ns (benches/blocks/read_column.sp, one column with the reference). VWP ramps in 47 to 61 ns between VDD and VPP over the corners (benches/blocks/program_path.sp). The WLEN delay is 206 ns at typical and 272 ns at ss -40 C, the discharge 54 ns at typical with its MIM capacitor (benches/blocks/decoder.sp, `make block-decoder`; the other corners not run). The VPP clamp releases HOLD 1.01 us after VDD is good at typical (benches/blocks/power_up.sp).
+Project rows, each for a finding of the design review (doc/design_review.rst):
+
+| row | limit | figure | corners | source and run |
+|---|---|---|---|---|
+| sequence_row_unselected (S2) | 2.6 V | 2.04 to 2.10 V | all five | extracted column, CI run |
+| late_vpp_read (R5) | 0 bits | 0 | typical | extracted column, CI run |
+| late_vpp_done (R5) | 0.1 V | 0.06 uV | typical | extracted column, CI run |
+| bias_settled (R16) | 1 % | 0.044 % at most (word 0 against word 14) | all five | extracted column, CI run |
+| program_sense_on (R17) | 2.95 V | 3.00 V with SAEN high and PRE_N low through the pulse | slow | extracted column, CI run |
+| repeat_row_unselected (R15) | 2.6 V | 2.09 V at slow, 2.13 V at fs | slow, fs | extracted column, CI run |
+| review_programmed (R6, R8, C1, C11) | 0 cells | 0 in each of the four cases | fast | extracted column, CI run |
+| review_row_unselected | 2.6 V | 1.39 (case 1), 2.05 (cases 2 and 3), 2.59 V (case 4) | fast | extracted column, CI run |
+| review_thin_oxide | 1.32 V | 1.55, 1.51, 1.39, 1.66 V for cases 1 to 4 (unmet) | fast | extracted column, CI run |
+| review_thick_oxide | 3.6 V | 3.82, 3.82, 3.82, 3.79 V for cases 1 to 4 (unmet) | fast | extracted column, CI run |
+| power_up_programmed (R7) | 0 cells | 0 | sf -40 C, fs 125 C | extracted column, CI run |
+| power_up_thin_oxide | 1.32 V | 1.08 V at sf, 1.32 V at fs | sf, fs | extracted column, CI run |
+| power_up_row_unselected | 2.6 V | 0.44 V at sf, 0.11 V at fs | sf, fs | extracted column, CI run |
+| power_up_thick_oxide | 3.6 V | 3.02 V at sf; 3.62 V at fs (unmet) | sf, fs | extracted column, CI run |
+| power_up_ready | 1.08 V | READY at VDD 0.92 V (sf) and 0.76 V (fs) (unmet) | sf, fs | extracted column, CI run |
+| read_low_vpp (C10) | 0 bits | 0 at the lowest VPP that asserts READY (2.33 V at -40 C, 2.35 V at 125 C) | slow, -40 and 125 C | extracted column, CI run |
+
+The planted circuit fault (tests/faults/column_pulldown_enable.patch) and the planted layout fault (tests/faults/clamp_source_via.patch, a missing via on the clamp's source, caught by LVS) are both caught in the CI run. The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C (benches/blocks/read_column.sp). VWP ramps in 39 to 73 ns between VDD and VPP over the crossings below (benches/blocks/program_path.sp). The delay from WLEN and PGM to FIRE is 268 ns at typical and 217 to 485 ns over the corners (benches/blocks/decoder.sp and the prog_repeat bench), the discharge 54 ns at typical. The VPP clamp releases HOLD 1.01 us after VDD is good at typical (benches/blocks/power_up.sp).
+
+## Corner crossings
+
+`make crossings` runs every block testbench of `benches/blocks/` (schematics, the column without its wire loads) at the crossings of the specification's ranges, outside CI, and judges each run by the block's own needs: the decoder's and the sequencer's logic codes as at typical, the WLEN delay at least 100 ns, VWP's ramps within 100 ns and within 50 mV of VPP, no gate line lifted in the power-up, read margins of 2 uA, READY asserted by 2.95 V and released above 2.2 V. Slow transistors meet fast passives and the reverse. The table is from the run on the circuits of commit 95ed481 (the decoder's column rerun on 95ed481 itself, after its bench gained the interlock's outputs).
+
+| bench | typical | ss 1.32 V 125 C, VPP 3.6 V, fast passives | ff 1.08 V -40 C, VPP 3.0 V, slow passives | fs 1.08 V -40 C, VPP 3.0 V | sf 1.32 V 125 C, VPP 3.6 V | tt, VDD 1.08 V, VPP 3.6 V |
+|---|---|---|---|---|---|---|
+| decoder | works, WLEN to FIRE delay 268 ns | works, 220 ns | stopped: the early-end case's second FIRE not seen | works, 253 ns | stopped: as ff | missed: no pulse in the address-change case |
+| power_up | works, HOLD released 1.01 us after VDD good | works, 1.38 us | works, 0.81 us | works, 0.83 us | works, 1.33 us | works, 0.93 us |
+| program_path | works, VWP rise 47 ns, fall 62 ns | works, 39 and 53 ns | works, 57 and 73 ns | works, 50 and 65 ns | works, 46 and 60 ns | works, 51 and 64 ns |
+| read_column | works, margins 14.8 and 3.68 uA | works, 16.9 and 3.70 uA | works, 12.4 and 3.67 uA | works, 12.8 and 3.64 uA | works, 16.4 and 3.73 uA | works, 12.5 and 3.67 uA |
+| sequencer | works, SAEN to first word line 340 ns | works | works | works | works | works |
+| supply_monitor | works, READY at 2.60 V, released at 2.54 V | works, 2.87 and 2.80 V | works, 2.34 and 2.28 V | works, 2.34 and 2.28 V | works, 2.86 and 2.80 V | works, 2.34 and 2.21 V |
+
+The decoder's misses are listed in `signoff/pending` (crossings_decoder). Its pin timing was written for the FIRE delay that followed WLEN alone, and the delay now follows ARM and is longer, so the bench may be giving its pulses too little time; that has not been told apart from a fault of the block. The 36 runs took 30 CPU minutes (7.8 minutes of wall time on 4 workers).
 
 ## Use
 
@@ -56,8 +90,10 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; its run took 6.6 minutes (13.0 CPU minutes) alone on 8 cores |
+| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; `signoff sim` of it at typical with the extracted column took 6.8 minutes and 13.1 CPU minutes on 8 cores, with other runs on the machine (commit 3135f14, before the third attempt on the oxide rows) |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the column with layout/otp_column.py and the kit's PCells into build/layout/otp_column.gds; `make signoff` runs it first |
+| `make crossings` | every block testbench at the crossings of the specification's ranges, outside CI (tools/crossings.py) |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
 | `python3 tools/gen_netlists.py` | rewrites the generated netlists (the macro, the array and the bench includes) |
@@ -69,15 +105,37 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 | bench | what it does | rows |
 |---|---|---|
 | main | writes word r bit r for r = 0 to 7 through the program pins with 1.5 us pulses, each bit in a run of its own from the operating point with every antifuse at R_OFF, the eight runs side by side. A target is written when its antifuse held 2.95 V over its pulse, and any other antifuse that reached 2.95 V in any run counts as disturbed. The written antifuses are set to R_ON, and the sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
-| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py) and mean supply current | read_pattern, access, supply_current, stretch_ron_200k |
+| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py), mean supply current, and the bias lines at word 0's latch against word 14's | read_pattern, access, supply_current, stretch_ron_200k, bias_settled |
 | late | as the main bench's read run, with VDD on and VPP off at the operating point, VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
-| margin | the array alone in DC with row 5 selected and its own test current on every bitline; one DC analysis, paused after each point, steps each column's current up until its output switches and then halves the bracket to 16 nA, for each side | margin_programmed, margin_blank |
-| prog | one bit (row 5, column 2) programmed with a 10 us pulse in a checkerboard, from the operating point; tools/stress.py reads every device's terminals | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected |
+| margin | the array alone in DC with row 5 selected and its own test current on every bitline; one DC analysis, paused after each point, steps each column's current up until its output switches and then halves the bracket to 16 nA, for each side; a failed operating point is settled by a 1 us transient | margin_programmed, margin_blank |
+| prog | one bit (row 5, column 2) programmed with a 10 us pulse in a checkerboard, from the operating point; tools/stress.py reads every device's terminals (with sense_on = 1, SAEN high and PRE_N low from before PGM) | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected, program_sense_on |
 | logic | the sequencer's Icarus testbench, reset test only | logic_reset |
+| stability | the gate supply with its 16 row drivers, a programmed row and the column drivers, three 0.6 us pulses: unloaded, and with a 100 uA load stepped on and off in mid-ramp; VWP's largest excursion past its settled level in percent of the ramp | gate_supply_stability |
+| review | five cases on the program pins, judged by tools/stress.py and by a count of antifuses that reach 2.95 V: STROBE or PGM during a read and two D bits (1), A changing and PGM or WLEN falling mid-pulse (2), the selected antifuse ruptured to 5 kOhm mid-pulse (3), VDD lost before a 10 us pulse ends (4), and VPP first with VDD ramping over 100 us (5) | review_*, power_up_* |
+| low_vpp | READY's thresholds from a DC sweep of VPP, then a read of words 5 and 6 at the lowest VPP that asserts READY | read_low_vpp |
+| prog_repeat | a read with WLEN high followed by PGM and STROBE together, then a second STROBE 100 ns after the first; stress of both pulses | repeat_row_unselected |
+| column (finbrak_column) | the drawn column alone, extracted, with the reference block's schematic: all 16 rows of pattern 0 and 1 | column_read |
 
-Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated only by the block bench benches/blocks/power_up.sp. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
+Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated by the block bench benches/blocks/power_up.sp and, with VPP first and a 100 us VDD ramp, by case 5 of the review bench. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-Times in the CI run (3218fe1), wall time of one run with the others beside it on 8 cores. Each ngspice run has one thread, but the main bench runs its eight writes side by side, so for part of the CI run more runs than cores competed and these wall times are longer than the CPU times. main 8.9 to 11.7 minutes a corner (its write runs 3.9 to 7.4 minutes, with 0 write runs stopped and run again at fast and fs, 2 at typical, 3 at slow and 4 at sf, then the sequenced read 4.3 to 5.1 minutes); read 2.3 to 6.7 minutes a run (17 runs); late 6.0 minutes; margin 3.6 to 8.9 seconds a sample (300 samples); prog 2.2 to 2.4 minutes (5 runs, and 5 more for the planted fault, 157 s of wall time). The main bench alone at typical (`make sim`'s run) took 6.6 minutes of wall time and 13.0 CPU minutes, with 2 of its 8 write runs run again. The whole `.ci/run` took 26.6 minutes and 162 CPU minutes (9644 s user and 69 s system time of all its processes). A second CI run, of 13b747e (comments and docs changed only), gave the same figures and the same stopped write runs in 29.1 minutes and 176 CPU minutes (10458 s user, 72 s system), so the CI run sits close to its 30-minute and 180-CPU-minute budget. On two cores this is about 85 to 90 minutes, an estimate that has not been run.
+CPU time of each bench in the CI run of 66594b1, sampled every 2 s from /proc for every process below the run's folders (so each run's last 2 s may be missed). The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs, so up to about 40 ngspice processes shared the 8 cores, and these CPU times are higher than the same runs alone (13.1 CPU minutes for main at typical alone, against about 21 here).
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| main | 5 | 107.2 |
+| read | 17 | 51.4 |
+| margin | 300 | 33.0 |
+| review | 6 | 18.6 |
+| prog | 6 | 18.5 |
+| prog, planted fault | 5 | 14.3 |
+| prog_repeat | 2 | 8.4 |
+| late | 1 | 7.4 |
+| low_vpp | 2 | 2.5 |
+| column (finbrak_column) | 10 | 2.6 |
+| stability | 5 | 1.7 |
+| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 7.7 |
+
+The whole `.ci/run` took 39.1 minutes of wall time and 274 CPU minutes (16350 s user and 107 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (doc/failures/ci-time-on-two-cores.md). On two cores it would not finish inside CI's 120 minutes. The earlier run of 95ed481 took 253 CPU minutes before it failed on the read and margin runs that 66594b1 mended.
 
 ## Layout of the repository
 
@@ -85,8 +143,9 @@ Times in the CI run (3218fe1), wall time of one run with the others beside it on
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `finbrak.spice` and `finbrak_array.spice` are generated |
 | `rtl/` | the sequencer `finbrak_seq.sv` and its d_cosim wrapper |
-| `benches/` | whole-circuit testbenches (main, read, margin, prog) and, under `blocks/`, one testbench per block |
-| `tools/` | `stress.py` (oxide stress of every device in a program run), `access.py` (read access time), `main_bench.py` (the main bench), `gen_netlists.py` |
+| `benches/` | whole-circuit testbenches and, under `blocks/`, one testbench per block |
+| `layout/` | the column's layout script |
+| `tools/` | `stress.py` (oxide stress of every device in a program run), `access.py` (read access time), `main_bench.py` (the main bench), `crossings.py` (make crossings), `gen_netlists.py` |
 | `tests/` | tests of the tools and the sequencer |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | architecture, review, datasheet and notes on design failures |
