@@ -12,8 +12,13 @@ def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-ARRAY_PORTS = (f"VDD VPP VSS {bus('WL', ROWS)} {bus('ROWON', ROWS)} {bus('PD', COLUMNS)} {bus('PU', COLUMNS)} "
-               f"FIRE HOLD PRE_N SAEN IREF {bus('Q', COLUMNS)} IOK VWPHI")
+def array_ports(pre_n="PRE_N", saen="SAEN"):
+    """finbrak_array's ports, with the nets that the macro ties to its sense pins."""
+    return (f"VDD VPP VSS {bus('WL', ROWS)} {bus('ROWON', ROWS)} {bus('PD', COLUMNS)} {bus('PU', COLUMNS)} "
+            f"FIRE HOLD {pre_n} {saen} IREF {bus('Q', COLUMNS)} IOK VWPHI")
+
+
+ARRAY_PORTS = array_ports()
 
 
 def array():
@@ -59,7 +64,7 @@ def macro():
         "",
         "* ARRAY",
         "* Its sense pins come through the decoder's interlock.",
-        f"xarray {ARRAY_PORTS.replace(' PRE_N SAEN ', ' PRE_N_ON SAEN_ON ')} finbrak_array",
+        f"xarray {array_ports(pre_n='PRE_N_ON', saen='SAEN_ON')} finbrak_array",
         ".ends finbrak",
         "",
     ]
