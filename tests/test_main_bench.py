@@ -82,10 +82,10 @@ def test_targets_are_word_r_bit_r_each_on_its_own_row_and_column():
 
 
 def test_analysis_judges_the_target_over_its_pulse():
-    """STROBE is high from 0.6 to 2.1 us; the run ends at 3.1 us, 0.3 us after A, D and PGM fall."""
+    """STROBE is high from 0.9 to 2.4 us; the run ends at 3.4 us, 0.3 us after A, D and PGM fall."""
     text = main_bench.analysis((6, 3), "20n")
-    assert "tran 1n 3.1u 0 20n\n" in text
-    assert "meas tran least6_3 min oxide6_3 from=1.1u to=2.1u" in text
+    assert "tran 1n 3.4u 0 20n\n" in text
+    assert "meas tran least6_3 min oxide6_3 from=1.4u to=2.4u" in text
     assert text.count("meas tran peak") == 128 and text.count("meas tran least") == 1
 
 
@@ -134,8 +134,8 @@ def test_write_stopped_on_its_time_step_runs_again_on_the_next_settings(tmp_path
     log = main_bench.write_bit(1, (1, 1), tmp_path, "net.spice", "head.spice", 1)
     assert log == "written" and len(calls) == 2
     first, second = main_bench.WRITE_SETTINGS[:2]
-    assert first[0] + ".control\ntran 1n 3.1u 0 " + first[1] + "\n" in calls[0]
-    assert second[0] + ".control\ntran 1n 3.1u 0 " + second[1] + "\n" in calls[1]
+    assert first[0] + ".control\ntran 1n 3.4u 0 " + first[1] + "\n" in calls[0]
+    assert second[0] + ".control\ntran 1n 3.4u 0 " + second[1] + "\n" in calls[1]
     assert (tmp_path / "main_write1.stop0.log").is_file()
 
 

@@ -33,9 +33,12 @@ RESISTANCE_OFF = 1e9
 # the matrix was found singular. A run that stops where VWP falls back after the pulse mostly passes on another
 # time grid (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting. The
 # trapezoidal rule took 35% fewer Newton iterations than gear on a write that passed, but stopped on 4 of 16 bits
-# at typical and sf, one of them on every loose grid, so the writes stay on gear.
+# at typical and sf, one of them on every loose grid, so the writes stay on gear. The first setting lets the step
+# grow to 100 ns on the pulse's plateau, where a 7 ns limit had spent half the time points, and takes currents
+# as converged within 100 pA, a thousandth of the smallest current that a write judges.
 LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12\n"
-WRITE_SETTINGS = ((LOOSE, "20n"), (LOOSE, "7n"), (LOOSE, "13n"), (LOOSE, "4n"),
+PLATEAU = ".option trtol=7 reltol=1e-3 rshunt=1e12 abstol=1e-10\n"
+WRITE_SETTINGS = ((PLATEAU, "100n"), (LOOSE, "20n"), (LOOSE, "7n"), (LOOSE, "13n"), (LOOSE, "4n"),
                   (".option trtol=1 reltol=1e-4 rshunt=1e12\n", "10n"))
 # Read run: no supply ramp or program edge to pass, so the sequencer's XSPICE devices need not hold
 # the truncation-error tolerance at 1. It stays on gear: with the trapezoidal rule ngspice went back in time
