@@ -87,6 +87,13 @@ def test_analysis_judges_the_target_over_its_pulse():
     assert "tran 1n 3.4u 0 20n\n" in text
     assert "meas tran least6_3 min oxide6_3 from=1.4u to=2.4u" in text
     assert text.count("meas tran peak") == 128 and text.count("meas tran least") == 1
+    assert "stop when" not in text and "resume" not in text
+
+
+def test_analysis_pauses_after_strobe_falls():
+    """A pause of 0.05 us stops the run at 2.45 us, 50 ns after STROBE falls at 2.4 us, and resumes it at once."""
+    text = main_bench.analysis((6, 3), "100n", 0.05)
+    assert ".control\nstop when time = 2.45u\ntran 1n 3.4u 0 100n\nresume\n" in text
 
 
 def test_resistances_put_r_on_only_where_written():
@@ -134,7 +141,8 @@ def test_write_stopped_on_its_time_step_runs_again_on_the_next_settings(tmp_path
     log = main_bench.write_bit(1, (1, 1), tmp_path, "net.spice", "head.spice", 1)
     assert log == "written" and len(calls) == 2
     first, second = main_bench.WRITE_SETTINGS[:2]
-    assert first[0] + ".control\ntran 1n 3.4u 0 " + first[1] + "\n" in calls[0]
+    assert first[2] == 0.05 and second[2] is None
+    assert first[0] + ".control\nstop when time = 2.45u\ntran 1n 3.4u 0 " + first[1] + "\nresume\n" in calls[0]
     assert second[0] + ".control\ntran 1n 3.4u 0 " + second[1] + "\n" in calls[1]
     assert (tmp_path / "main_write1.stop0.log").is_file()
 

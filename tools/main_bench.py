@@ -28,18 +28,21 @@ ROWS, COLUMNS = 16, 8
 TARGETS = tuple((word, word) for word in range(8))
 PROGRAM_VOLTS = 2.95
 RESISTANCE_OFF = 1e9
-# Write run settings, tried in turn after a stop on the time step: options placed after the header, and the largest
-# step. The 1 TOhm shunts give the nodes that only reverse junctions and off channels touch a path to ground, where
-# the matrix was found singular. A run that stops where VWP falls back after the pulse mostly passes on another
-# time grid (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting. The
-# trapezoidal rule took 35% fewer Newton iterations than gear on a write that passed, but stopped on 4 of 16 bits
-# at typical and sf, one of them on every loose grid, so the writes stay on gear. The first setting lets the step
-# grow to 100 ns on the pulse's plateau, where a 7 ns limit had spent half the time points, and takes currents
-# as converged within 100 pA, a thousandth of the smallest current that a write judges.
+# Write run settings, tried in turn after a stop on the time step: options placed after the header, the largest
+# step, and a pause (us after STROBE falls, or None) that puts a time point there. The 1 TOhm shunts give the nodes
+# that only reverse junctions and off channels touch a path to ground, where the matrix was found singular. A run
+# that stops where the discharge ends after the pulse mostly passes on another time grid
+# (doc/failures/write-run-time-step.md); the last is the earlier write runs' slower setting. The trapezoidal rule
+# took 35% fewer Newton iterations than gear on a write that passed, but stopped on 4 of 16 bits at typical and
+# sf, one of them on every loose grid, so the writes stay on gear. The first setting lets the step grow to 100 ns
+# on the pulse's plateau, where a 7 ns limit had spent half the time points, and takes currents as converged
+# within 100 pA, a thousandth of the smallest current that a write judges. Its pause 50 ns after STROBE falls,
+# before the discharge ends, is a choice of time grid and not a cure: over the eight writes at each of the five
+# corners it left 7 of 40 runs stopped, against 14 of 40 without it, at about the same CPU time.
 LOOSE = ".option trtol=7 reltol=1e-3 rshunt=1e12\n"
 PLATEAU = ".option trtol=7 reltol=1e-3 rshunt=1e12 abstol=1e-10\n"
-WRITE_SETTINGS = ((PLATEAU, "100n"), (LOOSE, "20n"), (LOOSE, "7n"), (LOOSE, "13n"), (LOOSE, "4n"),
-                  (".option trtol=1 reltol=1e-4 rshunt=1e12\n", "10n"))
+WRITE_SETTINGS = ((PLATEAU, "100n", 0.05), (LOOSE, "20n", None), (LOOSE, "7n", None), (LOOSE, "13n", None),
+                  (LOOSE, "4n", None), (".option trtol=1 reltol=1e-4 rshunt=1e12\n", "10n", None))
 # Read run: no supply ramp or program edge to pass, so the sequencer's XSPICE devices need not hold
 # the truncation-error tolerance at 1. It stays on gear: with the trapezoidal rule ngspice went back in time
 # after Icarus had advanced ("time reversal in Icarus Shim VPI").
@@ -107,11 +110,15 @@ def word_levels(target):
             + " ".join(f"word_d{bit}={int(bit == column)}" for bit in range(COLUMNS)) + "\n")
 
 
-def analysis(target, step):
+def analysis(target, step, pause=None):
     """A write run's control block: the transient from the operating point, every antifuse's peak oxide voltage and
-    the target's least from 0.5 us after STROBE rose until it fell."""
+    the target's least from 0.5 us after STROBE rose until it fell. With a pause, the run stops that long after
+    STROBE falls and resumes at once."""
     _, rise, fall, end = write_window()
-    lines = [".control", f"tran 1n {end:g}u 0 {step}"]
+    run = [f"tran 1n {end:g}u 0 {step}"]
+    if pause is not None:
+        run = [f"stop when time = {fall + pause:g}u", *run, "resume"]
+    lines = [".control", *run]
     for row in range(ROWS):
         for column in range(COLUMNS):
             lines += [f"let oxide{row}_{column} = abs(v(xdut.xarray.wp{row}) - v(xdut.xarray.ch{row}_{column}))",
@@ -123,9 +130,9 @@ def analysis(target, step):
 def write_bit(index, target, folder, netlist, header, minutes):
     """Log of the write run of one bit, run again with the next settings after each stop on the time step."""
     body = ROOT / "benches" / "main_write.inc"
-    for attempt, (options, step) in enumerate(WRITE_SETTINGS):
+    for attempt, (options, step, pause) in enumerate(WRITE_SETTINGS):
         write = deck(f"Finbrak main bench, write of bit {target}", body, folder, netlist, header,
-                     extra=word_levels(target), after=options + analysis(target, step), name=f"main_write{index}")
+                     extra=word_levels(target), after=options + analysis(target, step, pause), name=f"main_write{index}")
         try:
             return simulate(write, minutes)
         except BenchError as error:
@@ -135,7 +142,7 @@ def write_bit(index, target, folder, netlist, header, minutes):
                 raise
             log = write.with_suffix(".log")
             log.rename(log.with_suffix(f".stop{attempt}.log"))
-            options, step = WRITE_SETTINGS[attempt + 1]
+            options, step, _ = WRITE_SETTINGS[attempt + 1]
             print(f"main: the write of bit {target} stopped on its time step; running it again with "
                   f"{options.replace('.option ', '').strip()} and a {step} largest step")
 

@@ -104,8 +104,8 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | bench | what it does | rows |
 |---|---|---|
-| main | writes word r bit r for r = 0 to 7 through the program pins with 1.5 us pulses, each bit in a run of its own from the operating point with every antifuse at R_OFF, the eight runs side by side. A target is written when its antifuse held 2.95 V over its pulse, and any other antifuse that reached 2.95 V in any run counts as disturbed. The written antifuses are set to R_ON, and the sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
-| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py), mean supply current, and the bias lines at word 0's latch against word 14's | read_pattern, access, supply_current, stretch_ron_200k, bias_settled |
+| main | writes word r bit r for r = 0 to 7 through the program pins with 1.5 us pulses (STROBE 0.8 us after A, past the longest FIRE delay), each bit in a run of its own from the operating point with every antifuse at R_OFF, the eight runs side by side. A target is written when its antifuse held 2.95 V over its pulse, and any other antifuse that reached 2.95 V in any run counts as disturbed. The written antifuses are set to R_ON, and the sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
+| read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py), mean supply current, and the bias lines at word 0's latch against word 14's. Patterns 0 and 1 read the array alone, its word lines and row selects from kit buffers, since the read rows hold from the word line's rise and the main bench reads through the decoder; every bit programmed (pattern 2, the supply current) reads through the macro's pins | read_pattern, access, supply_current, stretch_ron_200k, bias_settled |
 | late | as the main bench's read run, with VDD on and VPP off at the operating point, VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
 | margin | the array alone in DC with row 5 selected and its own test current on every bitline; one DC analysis, paused after each point, steps each column's current up until its output switches and then halves the bracket to 16 nA, for each side; a failed operating point is settled by a 1 us transient | margin_programmed, margin_blank |
 | prog | one bit (row 5, column 2) programmed with a 10 us pulse in a checkerboard, from the operating point; tools/stress.py reads every device's terminals (with sense_on = 1, SAEN high and PRE_N low from before PGM) | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected, program_sense_on |

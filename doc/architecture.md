@@ -127,7 +127,7 @@ There is no self-biased block: every bias comes from IREF, from VPP through rppd
 
 ## Sequencer
 
-The sequencer runs from CLK at 50 MHz. A word takes five cycles (100 ns): cycle 0 sets the address and precharges (PRE_N low), cycles 1 and 2 have the word line on (WLEN high, PRE_N high), cycle 3 latches Q on its first edge, 40 ns after the word line rises, and turns the word line off, and cycle 4 is recovery. A pass raises SAEN 16 cycles (320 ns) before word 0's first cycle, so that the reference has brought VNB, VPB and VCLAMP within 1% of their settled levels when word 0 is latched (review R16), and SAEN stays high to the end of the pass. All 16 words take 1.6 us after that lead, and DONE rises 1.92 us after SAEN. Reset is asserted asynchronously and released synchronously, and every output is defined during and after reset. DONE stays low until READY, and a new pass starts whenever READY rises. In the main bench's read run and in the late-supply bench the RTL runs under ngspice's d_cosim (Icarus), and its outputs reach the macro through kit buffer cells, so the macro sees real edges. The main bench writes word r bit r for r = 0 to 7, each bit in a run of its own from the operating point, without the sequencer and with every antifuse at R_OFF; the eight runs go side by side, and the written antifuses are at R_ON for the read run. No main-bench run ramps the supplies from zero. The read bench, which runs at every corner and pattern, drives the sequencer's exact word timing from PWL sources through the same buffers instead. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, which made one sequenced read from power-up take 21 minutes on a loaded machine. The default 7 (option xtrtol) stopped on the time step in the supply ramp, so the sequenced runs and the read bench start at the operating point, where the VPP clamp has released, and use the default with a relative tolerance of 1e-3. The late-supply run starts with VDD on and VPP off, so it still passes through the clamp's release.
+The sequencer runs from CLK at 50 MHz. A word takes five cycles (100 ns): cycle 0 sets the address and precharges (PRE_N low), cycles 1 and 2 have the word line on (WLEN high, PRE_N high), cycle 3 latches Q on its first edge, 40 ns after the word line rises, and turns the word line off, and cycle 4 is recovery. A pass raises SAEN 16 cycles (320 ns) before word 0's first cycle, so that the reference has brought VNB, VPB and VCLAMP within 1% of their settled levels when word 0 is latched (review R16), and SAEN stays high to the end of the pass. All 16 words take 1.6 us after that lead, and DONE rises 1.92 us after SAEN. Reset is asserted asynchronously and released synchronously, and every output is defined during and after reset. DONE stays low until READY, and a new pass starts whenever READY rises. In the main bench's read run and in the late-supply bench the RTL runs under ngspice's d_cosim (Icarus), and its outputs reach the macro through kit buffer cells, so the macro sees real edges. The main bench writes word r bit r for r = 0 to 7, each bit in a run of its own from the operating point, without the sequencer and with every antifuse at R_OFF; the eight runs go side by side, and the written antifuses are at R_ON for the read run. No main-bench run ramps the supplies from zero. Each write run raises A, D and PGM, then WLEN 0.2 us later, and STROBE 0.8 us after A for 1.5 us, so that STROBE is already high when the FIRE delay (at most 485 ns after WLEN) ends and starts the pulse; WLEN falls 0.5 us after STROBE, and A, D and PGM 0.2 us after that. The read bench, which runs at every corner and pattern, drives the sequencer's exact word timing from PWL sources through the same buffers instead. Its runs of patterns 0 and 1 read the array alone (finbrak_array), with each word line and row select from a kit buffer as the margin bench drives them, because the read rows hold from the word line's rise and the main bench already reads through the decoder at every corner; the decoder's 516 MOS devices then stay out of each time point. The run with every bit programmed (pattern 2), which gives the supply current of the whole macro, reads through the macro's pins. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, which made one sequenced read from power-up take 21 minutes on a loaded machine. The default 7 (option xtrtol) stopped on the time step in the supply ramp, so the sequenced runs and the read bench start at the operating point, where the VPP clamp has released, and use the default with a relative tolerance of 1e-3. The late-supply run starts with VDD on and VPP off, so it still passes through the clamp's release.
 
 ## Budgets
 

@@ -25,5 +25,17 @@ What was tried and did not help:
 - A relative tolerance of 1e-3 halved the prog bench and moved its figures by under 4 mV at typical, but stopped it at sf, and stopped the repeat bench at slow and fs.
 - Fewer DC points a margin sample (26 to 18) did not shorten a sample, which spends 2.2 s parsing and expanding the netlist and 3 s in 447 iterations.
 
-Still to try: fewer side-by-side writes in the main bench (the --workers option), which should bring its CPU time back towards 13 minutes a corner, and stress windows shorter than 10 us, so that the review and repeat benches need not run past 11 us.
+## Third attempt
+
+- The read bench's runs of patterns 0 and 1 read the array alone, with each word line and row select from a kit buffer, so that the decoder's 516 MOS devices stay out of each time point (70 s against 145 s of CPU time for one run at typical); the run with every bit programmed, which gives the supply current, still reads through the macro's pins. In the CI run of 8f04a25 the access time at slow, 1.08 V on the array was 4.32 ns at -40 C and 4.15 ns at 125 C, against 4.14 and 4.11 ns through the macro in the CI run of 66594b1: the access time counts from the word line's rise, and the kit buffer gives a slower rise than the decoder's word-line inverter.
+- The main bench's writes start STROBE 0.8 us after A, past the longest FIRE delay, which removed the stop at slow where the delay's ramp crossed its inverter with STROBE high, and their first setting lets the step grow to 100 ns on the plateau (write-run-time-step.md). At typical a write then takes about 490 accepted time points, nearly all on the seven pin and discharge edges, and 48 s.
+- The planted column fault is caught by program_sense_on, which runs the prog bench at slow alone, instead of program_selected at all five corners.
+
+The CI run of 8f04a25 then took 28.5 minutes and 181.3 CPU minutes; the main bench took 71.3 of them, of which the 22 writes that stopped where the discharge ends and ran again cost about 20 (the corners with 7 and 8 stops took 16.5 and 18.3 CPU minutes, fs with none 10.5). The first write setting now also pauses 50 ns after STROBE falls, which halved those stops over the five corners (write-run-time-step.md).
+
+What was tried and did not help:
+- The sequencer's clock made inside the Icarus wrapper (always #10) in place of the kit inverter driven by a sine: the read run took 166 s against 261 s, but the shim printed 21 times "time reversal in Icarus Shim VPI" where ngspice had rejected a step past a clock edge, so its digital state could be ahead of the analog one; the clock stays analog.
+- A charge tolerance of 1e-15 or 1e-16 on the writes: at fast no write stopped, but 36 and 59 % more CPU time, and at slow 3 of 8 and 2 of 3 still stopped.
+
+Still to try: stress windows shorter than 10 us, so that the review and repeat benches need not run past 11 us, and one operating point for the eight writes of a corner, whose pins all start low.
 

@@ -35,3 +35,29 @@ From zero, with ideal supplies, the runs still stopped in the first 50 ns of a 1
 - The main bench's write runs take VDD and VPP from ideal sources and start at the operating point, at the default truncation-error tolerance, a relative tolerance of 1e-3 and 1 TOhm shunts. A write run from the operating point then takes about 4100 Newton iterations, against 11171 for the same run with the earlier settings (0.5 and 2 Ohm, a relative tolerance of 1e-4 and a truncation-error tolerance of 1). The prog bench, which measures the stress, and the read benches keep the 0.5 and 2 Ohm sources.
 - Stopped runs passed on another time grid: of seven that had stopped (two at typical, three at slow, two at sf), six passed with a 7 ns largest step, and a run that passed with 7 ns stopped with 5 ns. A truncation-error tolerance of 1 did not help (one slow run stopped with it as well). So main_bench.py runs a stopped write again with 7, 13 and 4 ns largest steps, and last at a truncation-error tolerance of 1 and a relative tolerance of 1e-4. Any other failure, or a fifth stop, fails the bench.
 - The main bench no longer ramps the supplies up from zero. The macro's power-up is simulated only by the block bench benches/blocks/power_up.sp and, at the macro level, is listed in signoff/pending (power_up_macro).
+
+## Later: the ARM delay and the discharge's end
+
+Once the FIRE delay followed ARM (up to 485 ns after WLEN), STROBE rose 0.3 us after WLEN and was already high when the delay's ramp crossed its sense inverter. At slow every write then stopped at 0.6205 us, on every largest step tried. STROBE now rises 0.8 us after A (0.6 us after WLEN), past the longest delay, so the pulse starts on the delay's end as in the datasheet's sequence, and that stop is gone. The first write setting now lets the step grow to 100 ns on the pulse's plateau, where a 7 ns limit had spent about half of a run's time points.
+
+The stop where the discharge ends remains. Runs of the eight writes at slow from a copy of the typical run's decks, with the slow corner's libraries and the first setting only (no retries), on commit 8f04a25's netlists:
+
+| run | writes stopped | where |
+|---|---|---|
+| as built | 4 of 8 | 2.590 to 2.656 us |
+| every rppd an ideal resistor of its nominal value | 5 of 8 | 2.645 to 2.653 us |
+| every cap_cmim an ideal capacitor of its nominal value | 6 of 8 | 2.409 to 2.655 us |
+
+So neither kit model is the cause. With every node saved, the stopped write of bit 0 (2.64724 us, 0.25 us after STROBE fell) had its last step at 6.8 ns while the discharge ramp crossed its sense inverter (0.69 to 0.56 V over the last three points) and the gate supply's switch gates were still rising after VWP fell (ngate 2.18 to 2.38 V, pgate 2.92 to 2.99 V). Of the options tried on that write alone, an iteration limit of 100 stopped at the same time and node, first-order integration stopped at 2.6505 us, and a charge tolerance of 1e-17 passed (72 s against 45 s). The node that ngspice names is always one of the deck's first (vdd, iref, pgm, xbufpgm.net1): its node test returns at the first node, in matrix order, that moved by more than its tolerance, so every node moved, which points at the whole Newton step rather than at one node. The cause has not been found; the bench still runs a stopped write again on the next setting.
+
+A time point 50 ns after STROBE falls changes the grid through the discharge's end. With the first setting alone, the eight writes at each corner, run once with and once without a pause (stop when time = 2.45u, then resume) on the same decks, stopped as follows:
+
+| corner | without the pause | with the pause |
+|---|---|---|
+| typical | 1 of 8 | 2 of 8 |
+| slow | 4 of 8 | 3 of 8 |
+| fast | 5 of 8 (all at 2.5225 us) | 0 of 8 |
+| sf | 4 of 8 | 2 of 8 |
+| fs | 0 of 8 | 0 of 8 |
+
+The CPU time of the 40 runs was 1887 s with the pause and 1815 s without, so the first setting pauses there and a stopped write still runs again on the next settings, which do not pause. Options changed at the pause (trtol, reltol) did not take effect: runs with different options after it gave the same iterations, time points and stops. The pause is a choice of time grid, not a cure for the stop.
