@@ -27,7 +27,7 @@ What was tried and did not help:
 
 ## Third attempt
 
-- The read bench's runs of patterns 0 and 1 read the array alone, with each word line and row select from a kit buffer, so that the decoder's 516 MOS devices stay out of each time point (70 s against 145 s of CPU time for one run at typical); the run with every bit programmed, which gives the supply current, still reads through the macro's pins. In the CI run of 8f04a25 the access time at slow, 1.08 V on the array was 4.32 ns at -40 C and 4.15 ns at 125 C, against 4.14 and 4.11 ns through the macro in the CI run of 66594b1: the access time counts from the word line's rise, and the kit buffer gives a slower rise than the decoder's word-line inverter.
+- The read bench's runs of patterns 0 and 1 read the array alone, with each word line and row select from a kit buffer, so that the decoder's 516 MOS devices stay out of each time point (70 s against 145 s of CPU time for one run at typical); the run with every bit programmed, which gives the supply current, still reads through the macro's pins. In the CI run of 8f04a25 the access time at slow, 1.08 V on the array was 4.32 ns at -40 C and 4.15 ns at 125 C, against 4.14 and 4.11 ns through the macro in the CI run of 66594b1; the access time counts from the word line's rise, and which part of the difference comes from the buffer's rise against the decoder's word-line inverter has not been measured.
 - The main bench's writes start STROBE 0.8 us after A, past the longest FIRE delay, which removed the stop at slow where the delay's ramp crossed its inverter with STROBE high, and their first setting lets the step grow to 100 ns on the plateau (write-run-time-step.md). At typical a write then takes about 490 accepted time points, nearly all on the seven pin and discharge edges, and 48 s.
 - The planted column fault is caught by program_sense_on, which runs the prog bench at slow alone, instead of program_selected at all five corners.
 
