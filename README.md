@@ -22,14 +22,14 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. The read column (otp_column) is drawn and extracted (doc/otp_column_layout.md). Every whole-circuit figure below comes from a run with the extracted column in all eight places of the array and every other block as a schematic with estimated wire loads, which signoff reports as "on the schematic" because the other blocks are not drawn; figures marked "schematic" come from runs with no extracted block. Corners are those of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit 66594b1, which ran `make test` and so `signoff run -j 8` on both configurations: SIGNOFF OPEN for finbrak and SIGNOFF PASS for finbrak_column.
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. The read column (otp_column) is drawn and extracted (doc/otp_column_layout.md). Every whole-circuit figure below comes from a run with the extracted column in all eight places of the array and every other block as a schematic with estimated wire loads, which signoff reports as "on the schematic" because the other blocks are not drawn; figures marked "schematic" come from runs with no extracted block. Corners are those of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit a168421, which ran `make test` and so `signoff run -j 8` on both configurations: SIGNOFF OPEN for finbrak and SIGNOFF PASS for finbrak_column. Each row's worst figure is that run's; where a row also gives figures at other corners, they come from the CI run of 66594b1, whose worst figures were the same for every row but access and bias_settled (the read bench has read the array alone since).
 
 | row | limit | figure | corners | source and run |
 |---|---|---|---|---|
 | main_typical | 0 bits | 0: word r bit r written for r = 0 to 7, all 16 words read by the sequencer | typical | extracted column, CI run |
 | main | 0 bits | 0 at every corner | all five | extracted column, CI run |
 | read_pattern | 0 bits | 0 for both patterns | all five | extracted column, CI run |
-| access | 25 ns | 4.14 ns at -40 C, 4.11 ns at 125 C | slow, 1.08 V | extracted column, CI run (tools/access.py) |
+| access | 25 ns | 4.32 ns at -40 C, 4.15 ns at 125 C, from the word line's rise in the array | slow, 1.08 V | extracted column, CI run (tools/access.py) |
 | margin_programmed | 2 uA | 10.91 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | extracted column, CI run |
 | margin_blank | 2 uA | 3.39 uA, least of 30 samples (fs, -40 C) | all five, -40 and 125 C, 1.08 V | extracted column, CI run |
 | supply_current | 500 uA | 206 uA with every bit programmed | typical | extracted column, CI run |
@@ -53,7 +53,7 @@ Project rows, each for a finding of the design review (doc/design_review.rst):
 | sequence_row_unselected (S2) | 2.6 V | 2.04 to 2.10 V | all five | extracted column, CI run |
 | late_vpp_read (R5) | 0 bits | 0 | typical | extracted column, CI run |
 | late_vpp_done (R5) | 0.1 V | 0.06 uV | typical | extracted column, CI run |
-| bias_settled (R16) | 1 % | 0.044 % at most (word 0 against word 14) | all five | extracted column, CI run |
+| bias_settled (R16) | 1 % | 0.051 % at most (word 0 against word 14) | all five | extracted column, CI run |
 | program_sense_on (R17) | 2.95 V | 3.00 V with SAEN high and PRE_N low through the pulse | slow | extracted column, CI run |
 | repeat_row_unselected (R15) | 2.6 V | 2.09 V at slow, 2.13 V at fs | slow, fs | extracted column, CI run |
 | review_programmed (R6, R8, C1, C11) | 0 cells | 0 in each of the four cases | fast | extracted column, CI run |
@@ -118,24 +118,24 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated by the block bench benches/blocks/power_up.sp and, with VPP first and a 100 us VDD ramp, by case 5 of the review bench. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-CPU time of each bench in the CI run of 66594b1, sampled every 2 s from /proc for every process below the run's folders (so each run's last 2 s may be missed). The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs, so up to about 40 ngspice processes shared the 8 cores, and these CPU times are higher than the same runs alone (13.1 CPU minutes for main at typical alone, against about 21 here).
+CPU time of each bench in the CI run of a168421, sampled every 2 s from /proc for every process whose working folder is below the run's build/signoff (so each run's last 2 s may be missed). The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs, so up to about 40 ngspice processes share the 8 cores, and its CPU times are higher than the same runs alone (10.1 CPU minutes for main at fast alone on 34e4195, against about 14 a corner here).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| main | 5 | 107.2 |
-| read | 17 | 51.4 |
-| margin | 300 | 33.0 |
-| review | 6 | 18.6 |
-| prog | 6 | 18.5 |
-| prog, planted fault | 5 | 14.3 |
-| prog_repeat | 2 | 8.4 |
-| late | 1 | 7.4 |
-| low_vpp | 2 | 2.5 |
+| main | 5 | 70.5 |
+| margin | 300 | 27.1 |
+| read | 17 | 24.8 |
+| prog | 6 | 18.8 |
+| review | 6 | 18.7 |
+| prog_repeat | 2 | 8.5 |
+| late | 1 | 7.0 |
+| prog, planted fault | 1 | 3.3 |
 | column (finbrak_column) | 10 | 2.6 |
-| stability | 5 | 1.7 |
-| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 7.7 |
+| low_vpp | 2 | 2.3 |
+| stability | 5 | 1.9 |
+| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 8.0 |
 
-The whole `.ci/run` took 39.1 minutes of wall time and 274 CPU minutes (16350 s user and 107 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (doc/failures/ci-time-on-two-cores.md). On two cores it would not finish inside CI's 120 minutes. The earlier run of 95ed481 took 253 CPU minutes before it failed on the read and margin runs that 66594b1 mended.
+The whole `.ci/run` took 30.9 minutes of wall time and 193.5 CPU minutes (11522 s user and 86 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (doc/failures/ci-time-on-two-cores.md). The run of 8f04a25 before it, without the write runs' pause, took 28.5 minutes and 181.3 CPU minutes; the main bench took 71.3 of them with 22 stopped writes, and 70.5 here with 12. The earlier run of 66594b1 took 39.1 minutes and 274 CPU minutes.
 
 ## Layout of the repository
 

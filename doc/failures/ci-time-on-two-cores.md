@@ -31,7 +31,7 @@ What was tried and did not help:
 - The main bench's writes start STROBE 0.8 us after A, past the longest FIRE delay, which removed the stop at slow where the delay's ramp crossed its inverter with STROBE high, and their first setting lets the step grow to 100 ns on the plateau (write-run-time-step.md). At typical a write then takes about 490 accepted time points, nearly all on the seven pin and discharge edges, and 48 s.
 - The planted column fault is caught by program_sense_on, which runs the prog bench at slow alone, instead of program_selected at all five corners.
 
-The CI run of 8f04a25 then took 28.5 minutes and 181.3 CPU minutes; the main bench took 71.3 of them, of which the 22 writes that stopped where the discharge ends and ran again cost about 20 (the corners with 7 and 8 stops took 16.5 and 18.3 CPU minutes, fs with none 10.5). The first write setting now also pauses 50 ns after STROBE falls, which halved those stops over the five corners (write-run-time-step.md).
+The CI run of 8f04a25 then took 28.5 minutes and 181.3 CPU minutes; the main bench took 71.3 of them, of which the 22 writes that stopped where the discharge ends and ran again cost about 20 (the corners with 7 and 8 stops took 16.5 and 18.3 CPU minutes, fs with none 10.5). The first write setting now also pauses 50 ns after STROBE falls, which halved those stops over the five corners (write-run-time-step.md). The CI run of a168421, with that pause, still took 30.9 minutes and 193.5 CPU minutes: 12 writes stopped (3 at typical, 6 at slow, 3 at sf) against 22, but the main bench took 70.5 CPU minutes against 71.3, and margin, read, prog and review each took 1 to 3 minutes more than in the run before, on the same decks. The budget is not met after this third attempt; its row stays in signoff/pending.
 
 What was tried and did not help:
 - The sequencer's clock made inside the Icarus wrapper (always #10) in place of the kit inverter driven by a sine: the read run took 166 s against 261 s, but the shim printed 21 times "time reversal in Icarus Shim VPI" where ngspice had rejected a step past a clock edge, so its digital state could be ahead of the analog one; the clock stays analog.
