@@ -31,8 +31,8 @@ signoff: all layout
 
 test: unit signoff
 
-# the main bench at the typical corner
-sim: all
+# the main bench at the typical corner; it simulates the drawn column, so it draws it first
+sim: all layout
 	signoff sim signoff/finbrak.toml main --corner typical
 
 # ngspice start-up file for the block testbenches
