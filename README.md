@@ -90,7 +90,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; `signoff sim` of it at typical with the extracted column took 6.8 minutes and 13.1 CPU minutes on 8 cores, with other runs on the machine (commit 3135f14, before the third attempt on the oxide rows) |
+| `make sim` | draws the column, builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; on a fresh clone of commit 21a51f7 with an empty HOME it took 8.0 minutes and 16.7 CPU minutes on 8 idle cores |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the column with layout/otp_column.py and the kit's PCells into build/layout/otp_column.gds; `make signoff` runs it first |
 | `make crossings` | every block testbench at the crossings of the specification's ranges, outside CI (tools/crossings.py) |
