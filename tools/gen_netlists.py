@@ -241,6 +241,11 @@ def read_pins():
             points += [f"{on:.1f}n 0", f"{on + 0.1:.1f}n {{vdd}}", f"{off:.1f}n {{vdd}}", f"{off + 0.1:.1f}n 0"]
         return f"v{name} {name}_source 0 pwl({' '.join(points)})" if intervals else f"v{name} {name}_source 0 0"
 
+    def buffered(pins):
+        """Each pin's PWL source and the kit buffer that drives the pin from it."""
+        return [line for pin, intervals in pins.items()
+                for line in (source(pin, intervals), f"xbuf{pin} {pin} {pin}_source tester 0 sg13g2_buf_4")]
+
     macro_pins = {"wlen": [(start(word) + 20, start(word) + 60) for word in words]}
     for bit in range(4):
         macro_pins[f"a{bit}"] = [(start(word), start(word) + WORD_NS) for word in words if word >> bit & 1]
@@ -265,9 +270,7 @@ def read_pins():
              "* but stopped on its time step at fast, so the runs stay on gear.",
              ".option reltol=1e-3", "",
              "* SENSE PINS"]
-    for pin, intervals in sense_pins.items():
-        lines.append(source(pin, intervals))
-        lines.append(f"xbuf{pin} {pin} {pin}_source tester 0 sg13g2_buf_4")
+    lines += buffered(sense_pins)
     lines += ["xtielow zero tester 0 sg13g2_tielo", "",
               "* ARRAY OR MACRO",
               "* The read rows hold from the word line's rise in the full array, and the main bench reads through the",
@@ -276,9 +279,7 @@ def read_pins():
               "* is the supply-current run, whose row counts every block, so that run reads through the macro's pins.",
               "* Both name their nets as the macro does (xdut.wl<r>, xdut.xarray).",
               ".if (pattern == 2)"]
-    for pin, intervals in macro_pins.items():
-        lines.append(source(pin, intervals))
-        lines.append(f"xbuf{pin} {pin} {pin}_source tester 0 sg13g2_buf_4")
+    lines += buffered(macro_pins)
     lines += [f"xdut vdd vpp 0 {bus('a', 4)} wlen pre_n saen zero zero {' '.join(['zero'] * 8)} iref {bus('q', 8)} ready finbrak",
               "xreadyload ready_seen ready tester 0 sg13g2_buf_1",
               ".else"]
