@@ -65,7 +65,9 @@ xloadready loadready ready tester 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 0.5n 13.3u 0 20n
+* A 100 ns largest step on the plateau took 14 % of the time points off and moved the row figures by
+* under 0.4 mV against 20 ns (typical).
+tran 0.5n 13.3u 0 100n
 write prog.raw
 meas tran vwp_max max v(xdut.xarray.vwp) from=1u to=12u
 meas tran selected_channel_max max v(xdut.xarray.ch5_2) from=1.5u to=11.5u

@@ -65,7 +65,8 @@ xloadready loadready ready tester 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 0.5n 12.2u 0 20n
+* 100 ns largest step, as in the program bench
+tran 0.5n 12.2u 0 100n
 write prog_repeat.raw
 
 * FIRE AND PRECHARGE

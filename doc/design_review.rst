@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times before design work, each time by reviewers who had taken no part in it and had only the specification and the plan. They worked concrete cases through the plan and reported faults with their failing cases. The fixes are folded into ``doc/architecture.md``. No limit of the specification was eased.
 
-Findings are listed in five groups: the first review of the plan (R1 to R14), a second reading of that plan (S), the review of the changed plan that reads with VDD on the gate line (C), later findings on the plan (R15 to R18) and the review of the first build (B). A covering run named "pending" is listed in ``signoff/pending``.
+Findings are listed in six groups: the first review of the plan (R1 to R14), a second reading of that plan (S), the review of the changed plan that reads with VDD on the gate line (C), later findings on the plan (R15 to R18), the review of the first build (B1 to B8) and the review of the second build (R19, R20, C12, B9 to B14). A covering run named "pending" is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -266,3 +266,63 @@ Runs of the first build's netlists at the typical and fast corners and a reading
      - CI took 63 minutes and 338 CPU minutes on 8 cores.
      - A budget of 30 minutes and 180 CPU minutes, with each bench's CPU time in the README.
      - CI wall and CPU time in the README
+
+Review of the second build
+--------------------------
+
+A reviewer read the specification, the changed plan and the netlists of the second build, and its findings were then run on the landed netlists with the extracted column, with CI on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R19
+     - serious
+     - A read right after a pulse landed in the discharge. DIS cleared 164 ns (fast) to 258 ns (slow) after STROBE fell, and while PGM or DIS is high the macro holds the sense off and every bitline at VSS, so words 5 and 6 read all ones at slow when the read followed the datasheet's WLEN and PGM timing. The bias lines also restart from zero once the gating releases.
+     - The datasheet gives a recovery time: the first PRE_N of a read falls at least 0.7 us after STROBE and at least 300 ns after PGM has fallen and SAEN has risen (doc/architecture.md gives the reasons for a datasheet time over a hold-off in the macro).
+     - main bench: every write run switches its target to R_ON mid-pulse and ends with a read-back at those minimum times, counted in main.errors at every corner (readback_errors, sense_release_ns)
+   * - R20
+     - minor
+     - A pulse started before the VPP clamp has released is shortened (worked from the release delays, not run).
+     - The review's reading was wrong in one point: while HOLD is high VWP stays at VDD and the gate line at VSS, so a pulse started early is shortened, not harmful. The datasheet allows programming only while READY is high, and READY follows the clamp's release by 3.6 to 5.4 ns (doc/failures/pulse-before-ready.md).
+     - benches/blocks/power_up.sp, pins 0.1 us after a VDD step, at every crossing of ``make crossings``: 1.20 us lost at ss 1.32 V 125 C
+   * - C12
+     - none
+     - ss and sf at -40 C with VDD 1.08 V and VPP 3.6 V had not been run.
+     - None needed. The two crossings stay in ``make crossings``.
+     - tools/crossings.py (ss_1v08_m40c_vpp3v6, sf_1v08_m40c_vpp3v6)
+   * - B9
+     - serious
+     - CI took 44.6 minutes and 298 CPU minutes on 8 cores.
+     - The read bench reads the array alone, the main bench's STROBE clears the FIRE delay, the write runs take 100 ns steps on the plateau, the prog and repeat benches 100 ns steps on theirs. The budget is still unmet (signoff/pending, ci_budget).
+     - CI wall and CPU time in the README
+   * - B10
+     - serious
+     - Review case 4 (VDD lost in a pulse) holds 1.663 V on an unselected cell's access device: the word line falls with VDD while the blocking device holds MID at VGBM - Vt(hv) over a channel node still charged by the pulse.
+     - Not mended. No VPP-domain node reaches MID, and lowering VGBM only turns the blocking device off and leaves MID charged, so a mend needs a discharge of the row that runs without VDD or a lower VGBM, both changes of the plan. Listed with its own analysis (signoff/pending, review_thin_oxide).
+     - review bench case 4 at fast (pending)
+   * - B11
+     - minor
+     - The decoder's block bench measured at fixed times with an ideal VWPHI, so some crossings missed.
+     - The bench measures on events (FIRE, DIS, the word lines) and takes VWPHI from FIRE through two RC delays; its misses came from its fixed times, not from the block (doc/failures/decoder-bench-timing.md).
+     - ``make crossings``: the decoder works at all eight crossings, WLEN to FIRE 220 to 324 ns
+   * - B12
+     - minor
+     - The margin bench's operating point converged through ngspice's transient fallback in 3 of 300 samples.
+     - B12_FIX
+     - B12_RUN
+   * - B13
+     - minor
+     - doc/otp_column_layout.md said that finbrak.toml did not use the layout.
+     - Brought up to date.
+     - none needed
+   * - B14
+     - serious
+     - ``make sim`` stopped on a fresh clone because its target did not build the layout.
+     - The sim target builds the layout first.
+     - ``make sim`` on a fresh clone of 21a51f7 with an empty HOME: 8.0 minutes, 16.7 CPU minutes

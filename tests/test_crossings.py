@@ -35,9 +35,10 @@ def test_bound_in_supply_units():
 
 
 def test_logic_figure_against_reference():
-    reference = {"read0_row": 5.0, "two_bits_pd": 4.0, "wlen_delay": 2e-7}
-    assert crossings.judge("decoder", {"read0_row": 5.2, "two_bits_pd": 3.9, "wlen_delay": 2.1e-7}, reference, LOW) == []
-    misses = crossings.judge("decoder", {"read0_row": 6.0, "two_bits_pd": 4.0, "wlen_delay": 2e-7}, reference, LOW)
+    reference = {"read0_row": 5.0, "two_bits_pd": 4.0, "wlen_delay": 2e-7, "dis_delay": 5.4e-8}
+    run = dict(reference, read0_row=5.2, two_bits_pd=3.9, wlen_delay=2.1e-7)
+    assert crossings.judge("decoder", run, reference, LOW) == []
+    misses = crossings.judge("decoder", dict(reference, read0_row=6.0), reference, LOW)
     assert misses == ["read0_row 6 (typical 5)"]
 
 
@@ -71,6 +72,19 @@ def test_corner_include_names_the_crossing():
     text = crossings.CROSSINGS["ss_1v32_125c"].include()
     assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerRES.lib res_bcs" in text
     assert ".temp 125" in text and ".param vdd=1.32 vpp=3.6" in text
+
+
+@pytest.mark.parametrize("name, mos, dio", [("ss_1v08_m40c_vpp3v6", "ss", "ss"), ("sf_1v08_m40c_vpp3v6", "sf", "tt")])
+def test_cold_crossings_at_low_vdd_and_high_vpp(name, mos, dio):
+    assert crossings.CROSSINGS[name] == crossings.Corner(mos, "typ", "typ", dio, 1.08, 3.6, -40)
+    text = crossings.CROSSINGS[name].include()
+    assert f".lib cornerMOShv.lib mos_{mos}" in text and ".temp -40" in text and ".param vdd=1.08 vpp=3.6" in text
+
+
+def test_short_discharge_misses():
+    reference = {"read0_row": 5.0, "wlen_delay": 2e-7, "dis_delay": 5.4e-8}
+    run = dict(reference, dis_delay=1.5e-8)
+    assert crossings.judge("decoder", run, reference, LOW) == ["dis_delay 1.5e-08 (at least 2e-08)"]
 
 
 def test_failing_run_raises(tmp_path):

@@ -81,19 +81,43 @@ def test_targets_are_word_r_bit_r_each_on_its_own_row_and_column():
     assert len({row for row, _ in main_bench.TARGETS}) == len({column for _, column in main_bench.TARGETS}) == 8
 
 
-def test_analysis_judges_the_target_over_its_pulse():
-    """STROBE is high from 0.9 to 2.4 us; the run ends at 3.4 us, 0.3 us after A, D and PGM fall."""
-    text = main_bench.analysis((6, 3), "20n")
-    assert "tran 1n 3.4u 0 20n\n" in text
-    assert "meas tran least6_3 min oxide6_3 from=1.4u to=2.4u" in text
+def test_analysis_judges_the_target_over_its_pulse_until_it_ruptures():
+    """STROBE is high from 0.9 to 2.4 us and the target ruptures to R_ON at 1.9 us, so its least runs from 1.4 to
+    1.9 us; the run ends at 3.2 us, after the read-back."""
+    text = main_bench.analysis((6, 3), "20n", ron=40e3)
+    assert (".control\nstop when time = 1.9u\ntran 1n 3.2u 0 20n\n"
+            "alter @r.xdut.xarray.xaf6_3.roxide[resistance] = 40000\nresume\nlet oxide0_0") in text
+    assert "meas tran least6_3 min oxide6_3 from=1.4u to=1.9u" in text
     assert text.count("meas tran peak") == 128 and text.count("meas tran least") == 1
-    assert "stop when" not in text and "resume" not in text
+
+
+def test_analysis_reads_back_at_the_datasheet_minimum_times():
+    """STROBE falls at 2.4 us; PRE_N falls 0.7 us later for 20 ns and WLEN is high from 3.12 to 3.16 us, so Q is
+    taken at 3.159 us. The sense's release is timed from STROBE's fall to SAEN_ON's rise."""
+    assert main_bench.readback_window() == pytest.approx((3.1, 3.12, 3.159, 3.16))
+    text = main_bench.analysis((6, 3), "20n")
+    assert "meas tran readback0 find v(q0) at=3.159u" in text and "meas tran readback7 find v(q7) at=3.159u" in text
+    assert "meas tran readback_vdd find v(vdd) at=3.159u" in text
+    assert "trig v(strobe) val=$&half fall=1 targ v(xdut.saen_on) val=$&half rise=1" in text
 
 
 def test_analysis_pauses_after_strobe_falls():
-    """A pause of 0.05 us stops the run at 2.45 us, 50 ns after STROBE falls at 2.4 us, and resumes it at once."""
+    """A pause of 0.05 us also stops the run at 2.45 us, 50 ns after STROBE falls at 2.4 us, after the rupture's
+    stop, and each stop resumes at once."""
     text = main_bench.analysis((6, 3), "100n", 0.05)
-    assert ".control\nstop when time = 2.45u\ntran 1n 3.4u 0 100n\nresume\n" in text
+    assert (".control\nstop when time = 1.9u\nstop when time = 2.45u\ntran 1n 3.2u 0 100n\n"
+            "alter @r.xdut.xarray.xaf6_3.roxide[resistance] = 50000\nresume\nresume\n") in text
+
+
+def test_readback_errors_count_each_wrong_bit():
+    """Word 6 written at bit 3: bit 3 must read high and the others low, each within a quarter of VDD."""
+    run = {f"readback{bit}": 0.0 for bit in range(8)} | {"readback3": 1.2, "readback_vdd": 1.2}
+    assert main_bench.readback_errors((6, 3), run) == 0
+    assert main_bench.readback_errors((6, 4), run) == 2
+    assert main_bench.readback_errors((6, 3), run | {"readback3": 0.95, "readback0": 0.25}) == 0
+    assert main_bench.readback_errors((6, 3), run | {"readback3": 0.95, "readback0": 0.35}) == 1
+    assert main_bench.readback_errors((6, 3), run | {"readback3": 0.85}) == 1
+    assert main_bench.readback_errors((6, 3), {f"readback{bit}": 1.2 for bit in range(8)} | {"readback_vdd": 1.2}) == 7
 
 
 def test_resistances_put_r_on_only_where_written():
@@ -142,8 +166,8 @@ def test_write_stopped_on_its_time_step_runs_again_on_the_next_settings(tmp_path
     assert log == "written" and len(calls) == 2
     first, second = main_bench.WRITE_SETTINGS[:2]
     assert first[2] == 0.05 and second[2] is None
-    assert first[0] + ".control\nstop when time = 2.45u\ntran 1n 3.4u 0 " + first[1] + "\nresume\n" in calls[0]
-    assert second[0] + ".control\ntran 1n 3.4u 0 " + second[1] + "\n" in calls[1]
+    assert first[0] + ".control\nstop when time = 1.9u\nstop when time = 2.45u\ntran 1n 3.2u 0 " + first[1] + "\n" in calls[0]
+    assert second[0] + ".control\nstop when time = 1.9u\ntran 1n 3.2u 0 " + second[1] + "\n" in calls[1]
     assert (tmp_path / "main_write1.stop0.log").is_file()
 
 

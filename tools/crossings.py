@@ -37,7 +37,8 @@ class Corner:
 
 # CROSSINGS
 # Slow transistors meet fast passives and the reverse, and each process corner meets the supply and
-# temperature that its own corner row does not pair it with.
+# temperature that its own corner row does not pair it with. ss and sf also run cold at the lowest VDD
+# with the highest VPP.
 REFERENCE = "typical"
 CROSSINGS = {
     REFERENCE: Corner("tt", "typ", "typ", "tt", 1.2, 3.3, 27),
@@ -46,6 +47,8 @@ CROSSINGS = {
     "fs_1v08_m40c": Corner("fs", "typ", "typ", "tt", 1.08, 3.0, -40),
     "sf_1v32_125c": Corner("sf", "typ", "typ", "tt", 1.32, 3.6, 125),
     "vpp3v6_vdd1v08": Corner("tt", "typ", "typ", "tt", 1.08, 3.6, 27),
+    "ss_1v08_m40c_vpp3v6": Corner("ss", "typ", "typ", "ss", 1.08, 3.6, -40),
+    "sf_1v08_m40c_vpp3v6": Corner("sf", "typ", "typ", "tt", 1.08, 3.6, -40),
 }
 
 
@@ -54,8 +57,9 @@ CROSSINGS = {
 # ("min", name, value) and ("max", name, value): the block's own requirement, in the bench's units.
 LOGIC = r".*_(row|count|pd|pu|fire|pa|dis|off)$|two_bits_.*|sense_.*"
 RULES = {
-    "decoder": [("same", LOGIC), ("min", "wlen_delay", 100e-9)],
-    "power_up": [("max", "wp0_max", 0.3), ("max", "wp1_max", 0.3), ("min", "hold_min_early", "0.95*vpp")],
+    "decoder": [("same", LOGIC), ("min", "wlen_delay", 100e-9), ("min", "dis_delay", 20e-9)],
+    "power_up": [("max", "wp0_max", 0.3), ("max", "wp1_max", 0.3), ("min", "hold_min_early", "0.95*vpp"),
+                 ("min", "early_wp_after_hold", 0), ("min", "gated_ready_after_hold", 0)],
     "program_path": [("max", "vwp_rise1", 100e-9), ("max", "vwp_fall1", 100e-9), ("max", "vwp_rise2", 100e-9),
                      ("max", "vwp_fall2", 100e-9), ("max", "drop_100u", 0.05), ("max", "bl_5u", 0.05),
                      ("min", "bl_pullup", "0.95*vdd")],

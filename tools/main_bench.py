@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Main bench of the finbrak macro: write word r bit r for r = 0 to 7 through the pins, then read every word with
-the sequencer.
+"""Main bench of the finbrak macro: write word r bit r for r = 0 to 7 through the pins, reading each word back
+after its pulse, then read every word with the sequencer.
 
 Runs as a command bench under signoff, in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Each bit is written in a run of its own from the operating point, with every antifuse at R_OFF; the eight runs go
-side by side. A target counts as written when its antifuse held at least 2.95 V from 0.5 us after STROBE rose
-until STROBE fell, and any other antifuse counts as disturbed (and written) when it reached 2.95 V at any time in
-any run. The written antifuses are then set to R_ON, and the sequencer reads all 16 words in a read run.
-errors = write errors + read errors + a missing DONE.
+side by side. The target's antifuse ruptures to R_ON halfway through the pulse, and the run ends with a read of
+the word at the datasheet's shortest program-then-read timing. A target counts as written when its antifuse held at
+least 2.95 V from 0.5 us after STROBE rose until it ruptured, and any other antifuse counts as disturbed (and
+written) when it reached 2.95 V at any time in any run. A read-back bit counts as wrong when Q is more than a
+quarter of VDD away from the word (the target's bit high, the others low). The written antifuses are then set to
+R_ON, and the sequencer reads all 16 words in a read run.
+errors = write errors + read-back errors + read errors + a missing DONE.
 """
 
 import argparse
@@ -20,7 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_netlists import write_window  # noqa: E402
+from gen_netlists import RUPTURE_AFTER, readback_window, write_window  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS, COLUMNS = 16, 8
@@ -93,8 +96,15 @@ def judged(targets, values):
 
 
 def wanted(target):
-    """Names of a write run's figures: every antifuse's peak and the target's least."""
-    return [f"peak{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)] + ["least{}_{}".format(*target)]
+    """Names of a write run's figures: every antifuse's peak, the target's least, the read-back's Q levels and VDD,
+    and the time from STROBE falling to the sense's release."""
+    return ([f"peak{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)] + ["least{}_{}".format(*target)]
+            + [f"readback{bit}" for bit in range(COLUMNS)] + ["readback_vdd", "sense_release"])
+
+
+def readback_errors(target, run):
+    """Wrong bits of a write run's read-back: the target's column should read high and every other column low."""
+    return sum(abs(run[f"readback{bit}"] / run["readback_vdd"] - (bit == target[1])) > 0.25 for bit in range(COLUMNS))
 
 
 def resistances(written, ron):
@@ -110,29 +120,39 @@ def word_levels(target):
             + " ".join(f"word_d{bit}={int(bit == column)}" for bit in range(COLUMNS)) + "\n")
 
 
-def analysis(target, step, pause=None):
-    """A write run's control block: the transient from the operating point, every antifuse's peak oxide voltage and
-    the target's least from 0.5 us after STROBE rose until it fell. With a pause, the run stops that long after
-    STROBE falls and resumes at once."""
+def analysis(target, step, pause=None, ron=50e3):
+    """A write run's control block: the transient from the operating point, paused when the target's antifuse
+    ruptures to ron; every antifuse's peak oxide voltage, the target's least from 0.5 us after STROBE rose until
+    it ruptured, the read-back's Q levels, and the time from STROBE falling to SAEN reaching the array. With a
+    pause, the run also stops that long after STROBE falls and resumes at once."""
     _, rise, fall, end = write_window()
-    run = [f"tran 1n {end:g}u 0 {step}"]
+    rupture = rise + RUPTURE_AFTER
+    row, column = target
+    run = [f"stop when time = {rupture:g}u"]
     if pause is not None:
-        run = [f"stop when time = {fall + pause:g}u", *run, "resume"]
+        run.append(f"stop when time = {fall + pause:g}u")
+    run += [f"tran 1n {end:g}u 0 {step}", f"alter @r.xdut.xarray.xaf{row}_{column}.roxide[resistance] = {ron:g}", "resume"]
+    if pause is not None:
+        run.append("resume")
     lines = [".control", *run]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            lines += [f"let oxide{row}_{column} = abs(v(xdut.xarray.wp{row}) - v(xdut.xarray.ch{row}_{column}))",
-                      f"meas tran peak{row}_{column} max oxide{row}_{column}"]
-    lines.append("meas tran least{0}_{1} min oxide{0}_{1} from={2:g}u to={3:g}u".format(*target, rise + 0.5, fall))
+    for each_row in range(ROWS):
+        for each_column in range(COLUMNS):
+            lines += [f"let oxide{each_row}_{each_column} = abs(v(xdut.xarray.wp{each_row}) - v(xdut.xarray.ch{each_row}_{each_column}))",
+                      f"meas tran peak{each_row}_{each_column} max oxide{each_row}_{each_column}"]
+    lines.append(f"meas tran least{row}_{column} min oxide{row}_{column} from={rise + 0.5:g}u to={rupture:g}u")
+    taken = readback_window()[2]
+    lines += [f"meas tran readback{bit} find v(q{bit}) at={taken:g}u" for bit in range(COLUMNS)]
+    lines += [f"meas tran readback_vdd find v(vdd) at={taken:g}u", "let half = v(vdd)[0] / 2",
+              "meas tran sense_release trig v(strobe) val=$&half fall=1 targ v(xdut.saen_on) val=$&half rise=1"]
     return "\n".join(lines + [".endc", ""])
 
 
-def write_bit(index, target, folder, netlist, header, minutes):
+def write_bit(index, target, folder, netlist, header, minutes, ron=50e3):
     """Log of the write run of one bit, run again with the next settings after each stop on the time step."""
     body = ROOT / "benches" / "main_write.inc"
     for attempt, (options, step, pause) in enumerate(WRITE_SETTINGS):
         write = deck(f"Finbrak main bench, write of bit {target}", body, folder, netlist, header,
-                     extra=word_levels(target), after=options + analysis(target, step, pause), name=f"main_write{index}")
+                     extra=word_levels(target), after=options + analysis(target, step, pause, ron), name=f"main_write{index}")
         try:
             return simulate(write, minutes)
         except BenchError as error:
@@ -147,10 +167,10 @@ def write_bit(index, target, folder, netlist, header, minutes):
                   f"{options.replace('.option ', '').strip()} and a {step} largest step")
 
 
-def write_all(targets, folder, netlist, header, minutes, workers):
+def write_all(targets, folder, netlist, header, minutes, workers, ron=50e3):
     """Figures of every target's write run, the runs side by side."""
     def one(index):
-        return measured(write_bit(index, targets[index], folder, netlist, header, minutes), wanted(targets[index]))
+        return measured(write_bit(index, targets[index], folder, netlist, header, minutes, ron), wanted(targets[index]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, range(len(targets))))
 
@@ -210,8 +230,11 @@ def main(argv=None):
         print(f"main: error: {missing} is not set; run this bench under signoff", file=sys.stderr)
         return 2
     try:
-        values = combined(TARGETS, write_all(TARGETS, folder, netlist, header, options.minutes, options.workers))
+        runs = write_all(TARGETS, folder, netlist, header, options.minutes, options.workers, options.ron)
+        values = combined(TARGETS, runs)
         written, write_errors = judged(TARGETS, values)
+        wrong_back = sum(readback_errors(target, run) for target, run in zip(TARGETS, runs))
+        release = max(run["sense_release"] for run in runs)
         selected = [values["least{}_{}".format(*target)] for target in TARGETS]
         others = [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS)
                   if (row, column) not in TARGETS]
@@ -231,9 +254,11 @@ def main(argv=None):
     print(f"selected_least_v = {min(selected):.4f}")
     print(f"unselected_peak_v = {max(others):.4f}")
     print(f"write_errors = {write_errors}")
+    print(f"readback_errors = {wrong_back}")
+    print(f"sense_release_ns = {release * 1e9:.1f}")
     print(f"read_errors = {read_errors:g}")
     print(f"done_missing = {done_missing}")
-    print(f"errors = {write_errors + read_errors + done_missing:g}")
+    print(f"errors = {write_errors + wrong_back + read_errors + done_missing:g}")
     return 0
 
 

@@ -71,18 +71,18 @@ The planted circuit fault (tests/faults/column_pulldown_enable.patch) and the pl
 
 ## Corner crossings
 
-`make crossings` runs every block testbench of `benches/blocks/` (schematics, the column without its wire loads) at the crossings of the specification's ranges, outside CI, and judges each run by the block's own needs: the decoder's and the sequencer's logic codes as at typical, the WLEN delay at least 100 ns, VWP's ramps within 100 ns and within 50 mV of VPP, no gate line lifted in the power-up, read margins of 2 uA, READY asserted by 2.95 V and released above 2.2 V. Slow transistors meet fast passives and the reverse. The table is from the run on the circuits of commit 95ed481 (the decoder's column rerun on 95ed481 itself, after its bench gained the interlock's outputs).
+`make crossings` runs every block testbench of `benches/blocks/` (schematics, the column without its wire loads) at the crossings of the specification's ranges, outside CI, and judges each run by the block's own needs: the decoder's and the sequencer's logic codes as at typical, the WLEN delay at least 100 ns and the discharge at least 20 ns, VWP's ramps within 100 ns and within 50 mV of VPP, no gate line lifted in the power-up and no gate line at VPP before the VPP clamp releases, read margins of 2 uA, READY asserted by 2.95 V and released above 2.2 V. Slow transistors meet fast passives and the reverse, and ss and sf also meet -40 C with VDD 1.08 V and VPP 3.6 V. The table is from runs on the circuits of commit 1a9873c, which CRossings_COMMIT did not change, with that commit's block benches.
 
-| bench | typical | ss 1.32 V 125 C, VPP 3.6 V, fast passives | ff 1.08 V -40 C, VPP 3.0 V, slow passives | fs 1.08 V -40 C, VPP 3.0 V | sf 1.32 V 125 C, VPP 3.6 V | tt, VDD 1.08 V, VPP 3.6 V |
-|---|---|---|---|---|---|---|
-| decoder | works, WLEN to FIRE delay 268 ns | works, 220 ns | stopped: the early-end case's second FIRE not seen | works, 253 ns | stopped: as ff | missed: no pulse in the address-change case |
-| power_up | works, HOLD released 1.01 us after VDD good | works, 1.38 us | works, 0.81 us | works, 0.83 us | works, 1.33 us | works, 0.93 us |
-| program_path | works, VWP rise 47 ns, fall 62 ns | works, 39 and 53 ns | works, 57 and 73 ns | works, 50 and 65 ns | works, 46 and 60 ns | works, 51 and 64 ns |
-| read_column | works, margins 14.8 and 3.68 uA | works, 16.9 and 3.70 uA | works, 12.4 and 3.67 uA | works, 12.8 and 3.64 uA | works, 16.4 and 3.73 uA | works, 12.5 and 3.67 uA |
-| sequencer | works, SAEN to first word line 340 ns | works | works | works | works | works |
-| supply_monitor | works, READY at 2.60 V, released at 2.54 V | works, 2.87 and 2.80 V | works, 2.34 and 2.28 V | works, 2.34 and 2.28 V | works, 2.86 and 2.80 V | works, 2.34 and 2.21 V |
+| bench | typical | ss 1.32 V 125 C, VPP 3.6 V, fast passives | ff 1.08 V -40 C, VPP 3.0 V, slow passives | fs 1.08 V -40 C, VPP 3.0 V | sf 1.32 V 125 C, VPP 3.6 V | tt, VDD 1.08 V, VPP 3.6 V | ss 1.08 V -40 C, VPP 3.6 V | sf 1.08 V -40 C, VPP 3.6 V |
+|---|---|---|---|---|---|---|---|---|
+| decoder | works, WLEN to FIRE 268 ns, discharge 55 ns | works, 220 and 44 ns | works, 324 and 66 ns | works, 253 and 59 ns | works, 284 and 50 ns | works, 273 and 56 ns | works, 276 and 56 ns | works, 297 and 52 ns |
+| power_up | works, HOLD released 1.11 us after the VDD step, gate line at VPP 1.20 us | works, 1.52 and 1.59 us | works, 0.87 and 0.98 us | works, 0.92 and 1.02 us | works, 1.44 and 1.52 us | works, 0.99 and 1.09 us | works, 0.79 and 0.99 us | works, 0.77 and 1.28 us |
+| program_path | works, VWP rise 47 ns, fall 62 ns | works, 39 and 53 ns | works, 57 and 73 ns | works, 50 and 65 ns | works, 46 and 60 ns | works, 51 and 64 ns | works, 52 and 65 ns | works, 50 and 62 ns, but the ramp starts about 0.4 us late |
+| read_column | works, margins 14.8 and 3.68 uA | works, 16.9 and 3.70 uA | works, 12.4 and 3.67 uA | works, 12.8 and 3.64 uA | works, 16.4 and 3.73 uA | works, 12.5 and 3.67 uA | works, 12.6 and 3.64 uA | works, 12.6 and 3.67 uA |
+| sequencer | works | works | works | works | works | works | works | works |
+| supply_monitor | works, READY at 2.60 V, released at 2.54 V | works, 2.87 and 2.80 V | works, 2.34 and 2.28 V | works, 2.34 and 2.28 V | works, 2.86 and 2.80 V | works, 2.34 and 2.21 V | works, 2.34 and 2.26 V | works, 2.33 and 2.28 V |
 
-The decoder's misses are listed in `signoff/pending` (crossings_decoder). Its pin timing was written for the FIRE delay that followed WLEN alone, and the delay now follows ARM and is longer, so the bench may be giving its pulses too little time; that has not been told apart from a fault of the block. The 36 runs took 30 CPU minutes (7.8 minutes of wall time on 4 workers).
+The power-up bench's second case applies the program pins 0.1 us after a VDD step with VPP already up. Until the VPP clamp releases, VWP stays at VDD and the selected gate line at VSS, so a pulse started before READY loses the time until the release (1.20 us at ss 1.32 V 125 C, where 9.58 us of an 11 us STROBE remain at VPP); READY follows the release by 3.6 to 5.4 ns at every crossing, so the datasheet allows programming only while READY is high (doc/failures/pulse-before-ready.md). At -40 C with VDD 1.08 V and VPP 3.6 V the gate supply's level shifter flips about 0.4 us after FIRE and VWP dips to about 0.8 V at the flip (sf), which no rule judges yet (signoff/pending, crossing_gate_supply_cold). The decoder's bench measures on events since its earlier misses, which came from its fixed times (doc/failures/decoder-bench-timing.md). The runs took 43.6 CPU minutes for the decoder (17.5 minutes of wall time on 3 workers), 8.9 minutes of wall time on 3 workers for the power-up bench, and 16.8 CPU minutes for the other four (5.9 minutes on 3 workers), on a machine shared with other runs.
 
 ## Use
 
@@ -104,7 +104,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | bench | what it does | rows |
 |---|---|---|
-| main | writes word r bit r for r = 0 to 7 through the program pins with 1.5 us pulses (STROBE 0.8 us after A, past the longest FIRE delay), each bit in a run of its own from the operating point with every antifuse at R_OFF, the eight runs side by side. A target is written when its antifuse held 2.95 V over its pulse, and any other antifuse that reached 2.95 V in any run counts as disturbed. The written antifuses are set to R_ON, and the sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read errors + a missing DONE | main_typical, main |
+| main | writes word r bit r for r = 0 to 7 through the program pins with 1.5 us pulses (STROBE 0.8 us after A, past the longest FIRE delay), each bit in a run of its own from the operating point with every antifuse at R_OFF, the eight runs side by side. The target's antifuse switches to R_ON 1 us into its pulse, and the run ends with a read-back of the word at the datasheet's shortest program-then-read timing (WLEN falls 100 ns after STROBE, PGM 1 ns later as SAEN rises, PRE_N falls 0.7 us after STROBE). A target is written when its antifuse held 2.95 V over its pulse until the rupture, any other antifuse that reached 2.95 V in any run counts as disturbed, and a read-back bit is wrong when Q is more than a quarter of VDD off the word. The written antifuses are set to R_ON, and the sequencer under d_cosim then leaves reset and reads all 16 words into its latches; errors = write errors + read-back errors + read errors + a missing DONE | main_typical, main |
 | read | the sequencer's word timing from PWL sources through kit buffers, 16 words of a patterned array from the operating point; bit errors, access time (tools/access.py), mean supply current, and the bias lines at word 0's latch against word 14's. Patterns 0 and 1 read the array alone, its word lines and row selects from kit buffers, since the read rows hold from the word line's rise and the main bench reads through the decoder; every bit programmed (pattern 2, the supply current) reads through the macro's pins | read_pattern, access, supply_current, stretch_ron_200k, bias_settled |
 | late | as the main bench's read run, with VDD on and VPP off at the operating point, VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
 | margin | the array alone in DC with row 5 selected and its own test current on every bitline; one DC analysis, paused after each point, steps each column's current up until its output switches and then halves the bracket to 16 nA, for each side; a failed operating point is settled by a 1 us transient | margin_programmed, margin_blank |

@@ -54,6 +54,8 @@ Exactly one bit is programmed per pulse. The sequence at the pins, with the data
 5. Once VWPHI falls after a pulse, the macro pulls every bitline to VSS by itself, with WL still on. This empties the channel nodes that R_OFF and gate tunnelling charged towards VPP during the pulse. From then on each antifuse on the row sees at most the VWPHI threshold (1.8 V), falling to VDD.
 6. At least 100 ns after STROBE falls, WLEN falls, then PGM.
 
+A verify read may follow at once, within a recovery time that the datasheet gives. While PGM or DIS is high the decoder gates SAEN and PRE_N off before they reach the array, so the reference's mirrors, sinks and clamp and the sense amplifiers are off (the IREF diode and IOK stay on, so READY does not move), and the column drivers hold the bitlines (driven for programming while PGM is high, all at VSS while DIS is high). The read must wait for the later of PGM falling and DIS clearing (the sense's release) and then for the bias lines to settle, the same 320 ns as SAEN's lead before a pass. The first PRE_N of the read falls at least 0.7 us after STROBE and at least 320 ns after PGM has fallen and SAEN has risen, and a sequencer pass after programming starts from a reset released at least 0.7 us after STROBE. We chose a datasheet time over a hold-off in the macro. The macro cannot stretch a read that the pins time, so a hold-off would need a new busy output, and a controller that counts the 11 us pulse can count 0.7 us as easily. The release came 255 ns after STROBE at slow in the main bench, and its figure at each corner is in the datasheet.
+
 A, D and WLEN must be stable at least 100 ns before STROBE rises, and VDD must stay within its range while PGM is high.
 
 The interlock, in the row_decoder block:
@@ -92,7 +94,7 @@ One block a file, hand-written SPICE under `cells/`. Port orders below are bindi
 | otp_cell | BL WL WP CH VGBM VSS | AF (xaf), BM (xbm), AT (xat) |
 | otp_column | Q BL WL0..WL15 WP0..WP15 CH0..CH15 VGBM VCLAMP VNB VPB PRE_N VDD VSS | 16 cells (xcell0..xcell15), bitline wire load, bitline sink, clamp, reference source, precharge, output stage; the drawn block |
 | reference | IREF VCLAMP VNB VPB IOK SAEN VDD VSS | IREF diode, mirrors to the 8 columns, clamp replica, IREF-present flag IOK |
-| row_decoder | WL0..WL15 ROWON0..ROWON15 PD0..PD7 PU0..PU7 FIRE A0..A3 WLEN PGM STROBE D0..D7 VWPHI VDD VSS | static 4-to-16 decoder, word-line drivers, program interlock, column control |
+| row_decoder | WL0..WL15 ROWON0..ROWON15 PD0..PD7 PU0..PU7 FIRE A0..A3 WLEN PGM STROBE D0..D7 VWPHI SAEN PRE_N SAEN_ON PRE_N_ON VDD VSS | static 4-to-16 decoder, word-line drivers, program interlock, column control, and the sense gating: SAEN_ON and PRE_N_ON are SAEN and PRE_N while PGM and DIS are low, and feed the array's SAEN and PRE_N |
 | gate_driver | WP ROWON HOLD VWP VPP VDD VSS | one row: level shifter, output stage between VWP and VSS |
 | gate_supply | VWP VWPHI FIRE HOLD VPP VDD VSS | the switched rail, its slow edges and VWPHI (high above 1.4 to 1.8 V) |
 | column_driver | BL PD PU VDD VSS | one column: current-limited pull-down (PD high), pull-up to VDD (PU high), off in read |
@@ -127,7 +129,7 @@ There is no self-biased block: every bias comes from IREF, from VPP through rppd
 
 ## Sequencer
 
-The sequencer runs from CLK at 50 MHz. A word takes five cycles (100 ns): cycle 0 sets the address and precharges (PRE_N low), cycles 1 and 2 have the word line on (WLEN high, PRE_N high), cycle 3 latches Q on its first edge, 40 ns after the word line rises, and turns the word line off, and cycle 4 is recovery. A pass raises SAEN 16 cycles (320 ns) before word 0's first cycle, so that the reference has brought VNB, VPB and VCLAMP within 1% of their settled levels when word 0 is latched (review R16), and SAEN stays high to the end of the pass. All 16 words take 1.6 us after that lead, and DONE rises 1.92 us after SAEN. Reset is asserted asynchronously and released synchronously, and every output is defined during and after reset. DONE stays low until READY, and a new pass starts whenever READY rises. In the main bench's read run and in the late-supply bench the RTL runs under ngspice's d_cosim (Icarus), and its outputs reach the macro through kit buffer cells, so the macro sees real edges. The main bench writes word r bit r for r = 0 to 7, each bit in a run of its own from the operating point, without the sequencer and with every antifuse at R_OFF; the eight runs go side by side, and the written antifuses are at R_ON for the read run. No main-bench run ramps the supplies from zero. Each write run raises A, D and PGM, then WLEN 0.2 us later, and STROBE 0.8 us after A for 1.5 us, so that STROBE is already high when the FIRE delay (at most 485 ns after WLEN) ends and starts the pulse; WLEN falls 0.5 us after STROBE, and A, D and PGM 0.2 us after that. The read bench, which runs at every corner and pattern, drives the sequencer's exact word timing from PWL sources through the same buffers instead. Its runs of patterns 0 and 1 read the array alone (finbrak_array), with each word line and row select from a kit buffer as the margin bench drives them, because the read rows hold from the word line's rise and the main bench already reads through the decoder at every corner; the decoder's 516 MOS devices then stay out of each time point. The run with every bit programmed (pattern 2), which gives the supply current of the whole macro, reads through the macro's pins. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, which made one sequenced read from power-up take 21 minutes on a loaded machine. The default 7 (option xtrtol) stopped on the time step in the supply ramp, so the sequenced runs and the read bench start at the operating point, where the VPP clamp has released, and use the default with a relative tolerance of 1e-3. The late-supply run starts with VDD on and VPP off, so it still passes through the clamp's release.
+The sequencer runs from CLK at 50 MHz. A word takes five cycles (100 ns): cycle 0 sets the address and precharges (PRE_N low), cycles 1 and 2 have the word line on (WLEN high, PRE_N high), cycle 3 latches Q on its first edge, 40 ns after the word line rises, and turns the word line off, and cycle 4 is recovery. A pass raises SAEN 16 cycles (320 ns) before word 0's first cycle, so that the reference has brought VNB, VPB and VCLAMP within 1% of their settled levels when word 0 is latched (review R16), and SAEN stays high to the end of the pass. All 16 words take 1.6 us after that lead, and DONE rises 1.92 us after SAEN. Reset is asserted asynchronously and released synchronously, and every output is defined during and after reset. DONE stays low until READY, and a new pass starts whenever READY rises. In the main bench's read run and in the late-supply bench the RTL runs under ngspice's d_cosim (Icarus), and its outputs reach the macro through kit buffer cells, so the macro sees real edges. The main bench writes word r bit r for r = 0 to 7, each bit in a run of its own from the operating point, without the sequencer and with every antifuse at R_OFF; the eight runs go side by side, and the written antifuses are at R_ON for the read run. No main-bench run ramps the supplies from zero. Each write run raises A, D and PGM, then WLEN 0.2 us later, and STROBE 0.8 us after A for 1.5 us, so that STROBE is already high when the FIRE delay (at most 485 ns after WLEN) ends and starts the pulse. The target's antifuse is switched to R_ON 1 us into the pulse, as a rupture would, and the run ends with a read-back of the word at the datasheet's shortest program-then-read timing: WLEN falls 100 ns after STROBE, PGM and D 1 ns later as SAEN rises, PRE_N falls 0.7 us after STROBE for 20 ns, and Q is taken 40 ns after WLEN rises again. Each wrong bit of a read-back counts in main.errors. The read bench, which runs at every corner and pattern, drives the sequencer's exact word timing from PWL sources through the same buffers instead. Its runs of patterns 0 and 1 read the array alone (finbrak_array), with each word line and row select from a kit buffer as the margin bench drives them, because the read rows hold from the word line's rise and the main bench already reads through the decoder at every corner; the decoder's 516 MOS devices then stay out of each time point. The run with every bit programmed (pattern 2), which gives the supply current of the whole macro, reads through the macro's pins. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, which made one sequenced read from power-up take 21 minutes on a loaded machine. The default 7 (option xtrtol) stopped on the time step in the supply ramp, so the sequenced runs and the read bench start at the operating point, where the VPP clamp has released, and use the default with a relative tolerance of 1e-3. The late-supply run starts with VDD on and VPP off, so it still passes through the clamp's release.
 
 ## Budgets
 

@@ -28,15 +28,35 @@ READY says that VPP is above its threshold, IREF is present and the VPP clamp ha
 
 ## Program
 
+Program only while READY is high. Until the VPP clamp releases the gate supply and the row drivers, which READY follows by a few nanoseconds, the selected gate line stays at VSS and VWP at VDD, so a pulse started earlier is cut short by up to 1.2 us (ss, 1.32 V, 125 C, pins 0.1 us after VDD) and a pulse started after READY is whole.
+
 Exactly one bit is programmed per pulse, with PGM high and the sense off:
 
 1. Set A, D (one bit) and PGM with WLEN low.
 2. Raise WLEN at least 100 ns before STROBE. The macro also waits 217 to 485 ns (over the corners) after WLEN and PGM are both high, and after the discharge of an earlier pulse, before it starts a pulse.
 3. Hold STROBE high for 11 us. The selected row's gate line ramps from VDD to VPP in about 50 ns and the selected antifuse sees VPP.
-4. Lower STROBE. The gate line ramps back to VDD, and the macro pulls every bitline of the row to VSS for about 50 ns to empty the unselected channel nodes.
+4. Lower STROBE. The gate line ramps back to VDD, and the macro pulls every bitline of the row to VSS to empty the unselected channel nodes. This discharge ends on its own timer, up to the figure in the table below after STROBE falls.
 5. Lower WLEN at least 100 ns after STROBE, then PGM.
 
 The macro ignores STROBE unless PGM and WLEN are high and exactly one D bit is set. It holds the row, the address and D through a pulse and its discharge, whatever the pins do. VDD must stay within its range while PGM is high.
+
+### Program then read
+
+A verify read may follow a pulse at once, within these times. While PGM or the discharge latch is high, the macro gates SAEN and PRE_N off before they reach the array, so the sense amplifiers and the reference's mirrors, sinks and clamp are off (the IREF diode and READY are not affected). The column drivers hold the bitlines for programming while PGM is high and pull every bitline to VSS while the discharge runs. The bias lines restart from zero once both have ended (the sense's release), and the first precharge of the read must wait for the release and then for the bias lines to settle, the same 320 ns as SAEN's lead before a pass.
+
+| from | to | minimum |
+|---|---|---|
+| STROBE falls | WLEN falls | 100 ns |
+| WLEN falls | PGM falls | 0 ns |
+| STROBE falls | PRE_N falls for the first word | 0.7 us |
+| PGM falls, and SAEN rises | PRE_N falls for the first word | 320 ns |
+| STROBE falls | the sequencer's reset is released, for a pass after programming | 0.7 us |
+
+SAEN may stay high through the pulse, since the macro gates it while PGM or the discharge is high. The read itself has the sequencer's word timing (PRE_N low for 20 ns, then WLEN high for 40 ns, Q taken as WLEN falls). The 0.7 us is the sense's release at the slowest corner with margin, plus the bias lines' 320 ns. The shadow latches keep what the last pass read, so the chip resets the sequencer after programming to load the new bits.
+
+The sense's release after STROBE falls, from the main bench's write runs (SAEN rising 101 ns after STROBE falls, PGM with it), and whether the read-back at the minimum times above returned the written word:
+
+RELEASE_TABLE
 
 ## Changes from the published cell
 

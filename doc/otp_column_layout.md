@@ -77,8 +77,11 @@ benches/column.sp reads all 16 rows of the extracted column with the sequencer's
 
 The reference block is not listed in the configuration's [library]. signoff holds a row to the schematic while any listed block has no layout, and the reference is not to be drawn, so the bench includes its schematic as the row's stimulus.
 
+## In the whole circuit
+
+signoff/finbrak.toml lists otp_column with its layout, so every whole-circuit bench simulates the extracted column in all eight places of the array, and the margin rows' mismatch samples (30 a corner and temperature) apply the kit's mismatch to the extracted column's devices. The other blocks stay schematics with estimated wire loads. The wire loads that the array's schematic had put on nets that now run inside the drawn column were cut to the part outside it.
+
 ## Not run
 
-- Mismatch samples of the drawn column. The margin rows of signoff/finbrak.toml still run on the schematic.
-- The drawn column inside the whole array and macro. signoff/finbrak.toml does not use the layout yet.
-- Antenna and density rules, and wire resistance (parasitics "c").
+- Antenna and density rules.
+- Wire resistance (parasitics "c" extracts capacitance only).

@@ -61,3 +61,9 @@ A time point 50 ns after STROBE falls changes the grid through the discharge's e
 | fs | 0 of 8 | 0 of 8 |
 
 The CPU time of the 40 runs was 1887 s with the pause and 1815 s without, so the first setting pauses there and a stopped write still runs again on the next settings, which do not pause. Options changed at the pause (trtol, reltol) did not take effect: runs with different options after it gave the same iterations, time points and stops. The pause is a choice of time grid, not a cure for the stop.
+
+## Later: the read-back after the pulse, and wire loads tried
+
+Each write run now ends with a read-back (WLEN falls 100 ns after STROBE, PGM 1 ns later as SAEN rises, PRE_N falls 0.7 us after STROBE), and the target's antifuse switches to R_ON 1 us into the pulse. The stops stayed where they were, plus one where VWP falls through the VWPHI detector's threshold. At slow the first setting stopped in 3 of 8 writes (2.568 to 2.650 us), and every stopped write passed on a later setting.
+
+Saved nodes of two stopped writes (bits 0 and 6, slow, first setting) showed a switching node of a regenerative or slow-ramp path with little capacitance at each stop: the VWP detector's sense node as VWP fell past its threshold, the discharge ramp's two inverters and the latch they release at the discharge's end, and the gate supply's level shifter at FIRE's rise in a run with gmin 1e-15. With 5 fF wire loads on those nodes (fire_on, fire_off, sense, DIS_RAMP_N, DIS_KEEP) both writes passed with the first setting and with gmin 1e-11, but the trapezoidal rule and Sparse 1.3 still stopped near 2.6 us. In the whole main bench at slow the same loads left 6 of 8 writes stopped on the first setting (9 stops in all, at 0.90 to 0.92 us and 2.59 to 2.67 us), against 3 of 8 without them, so they moved the stops rather than removing them, and they were taken out again. Options tried on the two writes alone were no more conclusive: each of gmin 1e-9, 1e-10 and 1e-11, the trapezoidal rule, Sparse 1.3 and a looser vntol cured one of the two and not the other.
