@@ -299,8 +299,8 @@ A reviewer read the specification, the changed plan and the netlists of the seco
    * - B9
      - serious
      - CI took 44.6 minutes and 298 CPU minutes on 8 cores.
-     - The read bench reads the array alone, the main bench's STROBE clears the FIRE delay, the write runs take 100 ns steps on the plateau, the prog and repeat benches 100 ns steps on theirs. The budget is still unmet (signoff/pending, ci_budget).
-     - CI wall and CPU time in the README
+     - The read bench reads the array alone, the main bench's STROBE clears the FIRE delay, the write runs take 100 ns steps on the plateau, the prog and repeat benches 100 ns steps on theirs. The read-backs of R19 added about 23 CPU minutes, and the budget is unmet (signoff/pending, ci_budget).
+     - CI of a5fa0a4: 42.9 minutes, 236.7 CPU minutes (README)
    * - B10
      - serious
      - Review case 4 (VDD lost in a pulse) holds 1.663 V on an unselected cell's access device: the word line falls with VDD while the blocking device holds MID at VGBM - Vt(hv) over a channel node still charged by the pulse.
@@ -314,8 +314,8 @@ A reviewer read the specification, the changed plan and the netlists of the seco
    * - B12
      - minor
      - The margin bench's operating point converged through ngspice's transient fallback in 3 of 300 samples.
-     - B12_FIX
-     - B12_RUN
+     - Not done yet. An investigation of the node was still running when this stop's CI ran, and its changes are not part of it (signoff/pending, margin_operating_point).
+     - margin bench log (pending)
    * - B13
      - minor
      - doc/otp_column_layout.md said that finbrak.toml did not use the layout.

@@ -22,12 +22,12 @@ A read puts VDD on the selected row's gate line and word line. A programmed cell
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. The read column (otp_column) is drawn and extracted (doc/otp_column_layout.md). Every whole-circuit figure below comes from a run with the extracted column in all eight places of the array and every other block as a schematic with estimated wire loads, which signoff reports as "on the schematic" because the other blocks are not drawn; figures marked "schematic" come from runs with no extracted block. Corners are those of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit a168421, which ran `make test` and so `signoff run -j 8` on both configurations: SIGNOFF OPEN for finbrak and SIGNOFF PASS for finbrak_column. Each row's worst figure is that run's; where a row also gives figures at other corners, they come from the CI run of 66594b1, whose worst figures were the same for every row but access and bias_settled (the read bench has read the array alone since).
+Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are open. The read column (otp_column) is drawn and extracted (doc/otp_column_layout.md). Every whole-circuit figure below comes from a run with the extracted column in all eight places of the array and every other block as a schematic with estimated wire loads, which signoff reports as "on the schematic" because the other blocks are not drawn; figures marked "schematic" come from runs with no extracted block. Corners are those of `signoff/finbrak.limits.toml`, and every limit is the specification's. "CI run" is `.ci/run` on a clean clone of commit a5fa0a4, which ran `make test` and so `signoff run -j 8` on both configurations: SIGNOFF OPEN for finbrak and SIGNOFF PASS for finbrak_column. Each row's worst figure is that run's; where a row also gives figures at other corners, they come from the CI run of 66594b1, whose worst figures were the same for every row but access and bias_settled (the read bench has read the array alone since).
 
 | row | limit | figure | corners | source and run |
 |---|---|---|---|---|
-| main_typical | 0 bits | 0: word r bit r written for r = 0 to 7, all 16 words read by the sequencer | typical | extracted column, CI run |
-| main | 0 bits | 0 at every corner | all five | extracted column, CI run |
+| main_typical | 0 bits | 0: word r bit r written for r = 0 to 7 and each read back after its pulse at the datasheet's recovery time, all 16 words read by the sequencer | typical | extracted column, CI run |
+| main | 0 bits | 0 at every corner, read-backs included (sense's release 162 to 255 ns after STROBE) | all five | extracted column, CI run |
 | read_pattern | 0 bits | 0 for both patterns | all five | extracted column, CI run |
 | access | 25 ns | 4.32 ns at -40 C, 4.15 ns at 125 C, from the word line's rise in the array | slow, 1.08 V | extracted column, CI run (tools/access.py) |
 | margin_programmed | 2 uA | 10.91 uA, least of 30 samples (slow, 125 C) | all five, -40 and 125 C, 1.08 V | extracted column, CI run |
@@ -35,7 +35,7 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGN
 | supply_current | 500 uA | 206 uA with every bit programmed | typical | extracted column, CI run |
 | stretch_ron_200k (stretch) | 0 bits | 0 for both patterns | slow | extracted column, CI run |
 | program_selected | 2.95 V | 3.30 V at typical, 3.00 V at slow and sf, 3.60 V at fast and fs | all five | extracted column, CI run |
-| program_row_unselected | 2.6 V | 2.04 to 2.10 V | all five | extracted column, CI run |
+| program_row_unselected | 2.6 V | 2.04 to 2.09 V | all five | extracted column, CI run |
 | program_thin_oxide | 1.32 V | 1.28 V at typical, 1.16 V at slow and sf; 1.39 V at fast and fs (unmet) | all five | extracted column, CI run |
 | program_thick_oxide | 3.6 V | 3.41 V at typical, 3.25 V at slow, 3.27 V at sf; 3.72 V at fast and fs (unmet) | all five | extracted column, CI run |
 | gate_supply_stability | 10 % | 8.93 % at slow, 1.72 to 4.63 % elsewhere | all five | schematic, CI run (benches/stability.sp) |
@@ -50,7 +50,7 @@ Project rows, each for a finding of the design review (doc/design_review.rst):
 
 | row | limit | figure | corners | source and run |
 |---|---|---|---|---|
-| sequence_row_unselected (S2) | 2.6 V | 2.04 to 2.10 V | all five | extracted column, CI run |
+| sequence_row_unselected (S2) | 2.6 V | 2.04 to 2.09 V | all five | extracted column, CI run |
 | late_vpp_read (R5) | 0 bits | 0 | typical | extracted column, CI run |
 | late_vpp_done (R5) | 0.1 V | 0.06 uV | typical | extracted column, CI run |
 | bias_settled (R16) | 1 % | 0.051 % at most (word 0 against word 14) | all five | extracted column, CI run |
@@ -71,7 +71,7 @@ The planted circuit fault (tests/faults/column_pulldown_enable.patch) and the pl
 
 ## Corner crossings
 
-`make crossings` runs every block testbench of `benches/blocks/` (schematics, the column without its wire loads) at the crossings of the specification's ranges, outside CI, and judges each run by the block's own needs: the decoder's and the sequencer's logic codes as at typical, the WLEN delay at least 100 ns and the discharge at least 20 ns, VWP's ramps within 100 ns and within 50 mV of VPP, no gate line lifted in the power-up and no gate line at VPP before the VPP clamp releases, read margins of 2 uA, READY asserted by 2.95 V and released above 2.2 V. Slow transistors meet fast passives and the reverse, and ss and sf also meet -40 C with VDD 1.08 V and VPP 3.6 V. The table is from runs on the circuits of commit 1a9873c, which CRossings_COMMIT did not change, with that commit's block benches.
+`make crossings` runs every block testbench of `benches/blocks/` (schematics, the column without its wire loads) at the crossings of the specification's ranges, outside CI, and judges each run by the block's own needs: the decoder's and the sequencer's logic codes as at typical, the WLEN delay at least 100 ns and the discharge at least 20 ns, VWP's ramps within 100 ns and within 50 mV of VPP, no gate line lifted in the power-up and no gate line at VPP before the VPP clamp releases, read margins of 2 uA, READY asserted by 2.95 V and released above 2.2 V. Slow transistors meet fast passives and the reverse, and ss and sf also meet -40 C with VDD 1.08 V and VPP 3.6 V. The table is from runs of the block benches of commit a5fa0a4 on its circuits, which are those of commit 1a9873c.
 
 | bench | typical | ss 1.32 V 125 C, VPP 3.6 V, fast passives | ff 1.08 V -40 C, VPP 3.0 V, slow passives | fs 1.08 V -40 C, VPP 3.0 V | sf 1.32 V 125 C, VPP 3.6 V | tt, VDD 1.08 V, VPP 3.6 V | ss 1.08 V -40 C, VPP 3.6 V | sf 1.08 V -40 C, VPP 3.6 V |
 |---|---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 | command | does |
 |---|---|
-| `make sim` | draws the column, builds the sequencer and runs the main bench (write 8 bits through the pins, read all 16 words) at the typical corner and prints its rows; on a fresh clone of commit 21a51f7 with an empty HOME it took 8.0 minutes and 16.7 CPU minutes on 8 idle cores |
+| `make sim` | draws the column, builds the sequencer and runs the main bench (write 8 bits through the pins and read each back, read all 16 words) at the typical corner and prints its rows; on a fresh clone of commit a5fa0a4 with an empty HOME it took 7.8 minutes and 16.3 CPU minutes |
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the column with layout/otp_column.py and the kit's PCells into build/layout/otp_column.gds; `make signoff` runs it first |
 | `make crossings` | every block testbench at the crossings of the specification's ranges, outside CI (tools/crossings.py) |
@@ -118,24 +118,24 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated by the block bench benches/blocks/power_up.sp and, with VPP first and a 100 us VDD ramp, by case 5 of the review bench. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-CPU time of each bench in the CI run of a168421, sampled every 2 s from /proc for every process whose working folder is below the run's build/signoff (so each run's last 2 s may be missed). The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs, so up to about 40 ngspice processes share the 8 cores, and its CPU times are higher than the same runs alone (10.1 CPU minutes for main at fast alone on 34e4195, against about 14 a corner here).
+CPU time of each bench in the CI run of a5fa0a4, sampled every 2 s from /proc for every process whose working folder is below the run's build/signoff (so each run's last 2 s may be missed). For its first 25 minutes a margin-bench investigation of up to four ngspice processes shared the 8 cores, so these times and the wall time are higher than on an idle machine. The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| main | 5 | 70.5 |
-| margin | 300 | 27.1 |
-| read | 17 | 24.8 |
-| prog | 6 | 18.8 |
-| review | 6 | 18.7 |
-| prog_repeat | 2 | 8.5 |
-| late | 1 | 7.0 |
-| prog, planted fault | 1 | 3.3 |
-| column (finbrak_column) | 10 | 2.6 |
-| low_vpp | 2 | 2.3 |
-| stability | 5 | 1.9 |
-| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 8.0 |
+| main | 5 | 93.2 |
+| margin | 300 | 33.1 |
+| read | 17 | 31.6 |
+| review | 6 | 21.6 |
+| prog | 6 | 21.4 |
+| prog_repeat | 2 | 9.3 |
+| late | 1 | 7.9 |
+| prog, planted fault | 1 | 3.0 |
+| column (finbrak_column) | 10 | 3.0 |
+| low_vpp | 2 | 2.8 |
+| stability | 5 | 2.3 |
+| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 7.4 |
 
-The whole `.ci/run` took 30.9 minutes of wall time and 193.5 CPU minutes (11522 s user and 86 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (doc/failures/ci-time-on-two-cores.md). The run of 8f04a25 before it, without the write runs' pause, took 28.5 minutes and 181.3 CPU minutes; the main bench took 71.3 of them with 22 stopped writes, and 70.5 here with 12. The earlier run of 66594b1 took 39.1 minutes and 274 CPU minutes.
+The whole `.ci/run` took 42.9 minutes of wall time and 236.7 CPU minutes (14100 s user and 104 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (signoff/pending, ci_budget). The main bench took 93.2 of them, against 70.5 in the run of a168421 before the read-backs: its writes stopped on their time step 15 times and ran again (2 at typical, 4 at slow, 9 at sf, none at fast and fs). `make sim` on a fresh clone of a5fa0a4 with an empty HOME took 7.8 minutes and 16.3 CPU minutes, with the same investigation running beside it.
 
 ## Layout of the repository
 

@@ -54,9 +54,17 @@ A verify read may follow a pulse at once, within these times. While PGM or the d
 
 SAEN may stay high through the pulse, since the macro gates it while PGM or the discharge is high. The read itself has the sequencer's word timing (PRE_N low for 20 ns, then WLEN high for 40 ns, Q taken as WLEN falls). The 0.7 us is the sense's release at the slowest corner with margin, plus the bias lines' 320 ns. The shadow latches keep what the last pass read, so the chip resets the sequencer after programming to load the new bits.
 
-The sense's release after STROBE falls, from the main bench's write runs (SAEN rising 101 ns after STROBE falls, PGM with it), and whether the read-back at the minimum times above returned the written word:
+The sense's release after STROBE falls, from the main bench's write runs (1.5 us pulses, SAEN rising 101 ns after STROBE falls with PGM falling), and whether the read-back at the minimum times above returned the written word:
 
-RELEASE_TABLE
+| corner | sense's release after STROBE falls | read-back at the minimum times |
+|---|---|---|
+| typical (tt, 1.2 V, 27 C, VPP 3.3 V) | 199 ns | 8 of 8 words right |
+| slow (ss, 1.08 V, -40 C, VPP 3.0 V) | 255 ns | 8 of 8 words right |
+| fast (ff, 1.32 V, 125 C, VPP 3.6 V) | 162 ns | 8 of 8 words right |
+| sf (1.08 V, -40 C, VPP 3.0 V) | 207 ns | 8 of 8 words right |
+| fs (1.32 V, 125 C, VPP 3.6 V) | 195 ns | 8 of 8 words right |
+
+Each figure is the largest of the eight write runs at its corner, from the CI run of a5fa0a4 (the extracted column in all eight places, the other blocks as schematics). Read-backs with PGM held later, with SAEN high through the pulse, after an 11 us pulse and at -40 C with VDD 1.08 V and VPP 3.6 V have not been run.
 
 ## Changes from the published cell
 
