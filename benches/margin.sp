@@ -84,9 +84,10 @@ gtest7 xdut.bl7 0 sweep7 0 1u
 vpoint point 0 0
 
 .control
-* Skip the first direct iteration, and let a transient of 1 us settle the operating point when gmin
-* and source stepping fail, as they did for one mismatch sample at typical -40 C once the column
-* drivers gained their gate resistors.
+* Skip the first direct iteration, which never converges here, and let a transient of 1 us settle
+* the operating point when gmin and source stepping fail. They fail in about one run in a hundred
+* at -40 C: near a gmin of 2.5 uS the stepped shunt pulls the gate supply's FIRE delay node low
+* through its delay resistor, and the FIRE latch flips. A transient of 10 us gives the same figures.
 optran 0 1 1 1n 1u 0
 * Save only what the search reads; with every node saved the plot costs more than the solve.
 save half q0 q1 q2 q3 q4 q5 q6 q7 @r.xdut.xaf5_0.roxide[i] @r.xdut.xaf5_1.roxide[i] @r.xdut.xaf5_2.roxide[i] @r.xdut.xaf5_3.roxide[i] @r.xdut.xaf5_4.roxide[i] @r.xdut.xaf5_5.roxide[i] @r.xdut.xaf5_6.roxide[i] @r.xdut.xaf5_7.roxide[i]

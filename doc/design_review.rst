@@ -314,8 +314,8 @@ A reviewer read the specification, the changed plan and the netlists of the seco
    * - B12
      - minor
      - The margin bench's operating point converged through ngspice's transient fallback in 3 of 300 samples.
-     - Not done yet. An investigation of the node was still running when this stop's CI ran, and its changes are not part of it (signoff/pending, margin_operating_point).
-     - margin bench log (pending)
+     - Shown rather than mended. gmin stepping folds near 2.5 uS, where the stepped shunt pulls the gate supply's FIRE delay node low through its rppd and the FIRE latch has a second solution; at the final gmin the latch is reset. Re-run with a 5 us and a 10 us settling transient, the three samples printed the same figures to the last digit. A read-state nodeset made direct Newton converge but slowed the search fivefold at fast, so it was not kept (doc/failures/margin-operating-point.md).
+     - margin bench, slow sample 24, typical sample 13 and fast sample 3 at -40 C, with 1, 5 and 10 us settling
    * - B13
      - minor
      - doc/otp_column_layout.md said that finbrak.toml did not use the layout.
