@@ -284,7 +284,7 @@ A reviewer read the specification, the changed plan and the netlists of the seco
    * - R19
      - serious
      - A read right after a pulse landed in the discharge. DIS cleared 164 ns (fast) to 258 ns (slow) after STROBE fell, and while PGM or DIS is high the macro holds the sense off and every bitline at VSS, so words 5 and 6 read all ones at slow when the read followed the datasheet's WLEN and PGM timing. The bias lines also restart from zero once the gating releases.
-     - The datasheet gives a recovery time: the first PRE_N of a read falls at least 0.7 us after STROBE and at least 300 ns after PGM has fallen and SAEN has risen (doc/architecture.md gives the reasons for a datasheet time over a hold-off in the macro).
+     - The datasheet gives a recovery time: the first PRE_N of a read falls at least 0.7 us after STROBE and at least 320 ns after PGM has fallen and SAEN has risen, and a sequencer pass after programming starts from a reset released at least 0.7 us after STROBE (doc/architecture.md gives the reasons for a datasheet time over a hold-off in the macro).
      - main bench: every write run switches its target to R_ON mid-pulse and ends with a read-back at those minimum times, counted in main.errors at every corner (readback_errors, sense_release_ns)
    * - R20
      - minor
