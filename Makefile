@@ -5,7 +5,7 @@ BUILD := build
 SPICEINIT := $(BUILD)/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: all netlists spiceinit blocks block-% crossings unit layout signoff test sim clean
+.PHONY: all netlists spiceinit blocks block-% crossings unit layout signoff test sim readback-cases clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
@@ -34,6 +34,16 @@ test: unit signoff
 # the main bench at the typical corner; it simulates the drawn column, so it draws it first
 sim: all layout
 	signoff sim signoff/finbrak.toml main --corner typical
+
+# the main bench's writes and read-backs with the program-then-read timing varied, outside CI: PGM held late
+# (PRE_N 320 ns after it), SAEN high through the pulse and an 11 us pulse at slow, and the datasheet's timing at
+# sf, -40 C, 1.08 V with VPP 3.6 V
+READBACK := signoff sim signoff/finbrak.toml main --at readback_only=1
+readback-cases: all layout
+	$(READBACK) --corner slow --at pgm_after=0.5 --at recovery=0.82 --out $(BUILD)/readback/pgm_late
+	$(READBACK) --corner slow --at saen_early=1 --out $(BUILD)/readback/saen_early
+	$(READBACK) --corner slow --at strobe_us=11 --out $(BUILD)/readback/long_pulse
+	$(READBACK) --corner sf --at vpp=3.6 --out $(BUILD)/readback/cold
 
 # ngspice start-up file for the block testbenches
 spiceinit: $(SPICEINIT)

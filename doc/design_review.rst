@@ -285,7 +285,7 @@ A reviewer read the specification, the changed plan and the netlists of the seco
      - serious
      - A read right after a pulse landed in the discharge. DIS cleared 164 ns (fast) to 258 ns (slow) after STROBE fell, and while PGM or DIS is high the macro holds the sense off and every bitline at VSS, so words 5 and 6 read all ones at slow when the read followed the datasheet's WLEN and PGM timing. The bias lines also restart from zero once the gating releases.
      - The datasheet gives a recovery time: the first PRE_N of a read falls at least 0.7 us after STROBE and at least 320 ns after PGM has fallen and SAEN has risen, and a sequencer pass after programming starts from a reset released at least 0.7 us after STROBE (doc/architecture.md gives the reasons for a datasheet time over a hold-off in the macro).
-     - main bench: every write run switches its target to R_ON mid-pulse and ends with a read-back at those minimum times, counted in main.errors at every corner (readback_errors, sense_release_ns)
+     - main bench: every write run switches its target to R_ON mid-pulse and ends with a read-back at those minimum times, counted in main.errors at every corner (readback_errors, sense_release_ns); ``make readback-cases``, outside CI: PGM held to 0.5 us after STROBE, SAEN high through the pulse and an 11 us pulse at slow, and sf at VPP 3.6 V, every read-back right (doc/datasheet.md; the sf run's write error is crossing_gate_supply_cold, pending)
    * - R20
      - minor
      - A pulse started before the VPP clamp has released is shortened (worked from the release delays, not run).

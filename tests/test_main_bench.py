@@ -183,3 +183,35 @@ def test_write_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
     with pytest.raises(main_bench.BenchError):
         main_bench.write_bit(1, (1, 1), tmp_path, "net.spice", "head.spice", 1)
     assert len(calls) == len(main_bench.WRITE_SETTINGS)
+
+
+def test_header_timing_replaces_the_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n.param strobe_us=11.0\n.param pgm_after=0.5\n.param recovery=0.82\n")
+    timing, readback_only = main_bench.header_settings(header)
+    assert timing == {"strobe_us": 11.0, "pgm_after": 0.5, "recovery": 0.82, "saen_early": 0} and not readback_only
+    events = main_bench.write_events(timing)
+    assert events["strobe_fall"] == pytest.approx(11.9)
+    assert events["pgm_off"] == pytest.approx(12.4) and events["saen_on"] == pytest.approx(12.4)
+    assert events["precharge_on"] == pytest.approx(12.72) and events["word_off"] == pytest.approx(12.78)
+    assert main_bench.readback_window(timing)[2] == pytest.approx(12.779)
+
+
+def test_header_without_timing_keeps_the_datasheet_minimum(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n.param vpp=3.3\n")
+    assert main_bench.header_settings(header) == (main_bench.TIMING, False)
+
+
+def test_sense_on_through_the_pulse_and_write_runs_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param saen_early=1\n.param readback_only=1\n")
+    timing, readback_only = main_bench.header_settings(header)
+    assert readback_only and main_bench.write_events(timing)["saen_on"] == pytest.approx(0.1)
+
+
+def test_garbled_header_timing_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param strobe_us=1l\n")
+    with pytest.raises(main_bench.BenchError, match="strobe_us"):
+        main_bench.header_settings(header)

@@ -23,7 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_netlists import RUPTURE_AFTER, readback_window, write_window  # noqa: E402
+from gen_netlists import RUPTURE_AFTER, TIMING, readback_window, write_events, write_window  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS, COLUMNS = 16, 8
@@ -120,12 +120,17 @@ def word_levels(target):
             + " ".join(f"word_d{bit}={int(bit == column)}" for bit in range(COLUMNS)) + "\n")
 
 
-def analysis(target, step, pause=None, ron=50e3):
+def events(timing):
+    """The write run's pin events for its timing, set after the header so that they win."""
+    return ".param " + " ".join(f"{name}={value:.6g}" for name, value in write_events(timing).items()) + "\n"
+
+
+def analysis(target, step, pause=None, ron=50e3, timing=TIMING):
     """A write run's control block: the transient from the operating point, paused when the target's antifuse
     ruptures to ron; every antifuse's peak oxide voltage, the target's least from 0.5 us after STROBE rose until
     it ruptured, the read-back's Q levels, and the time from STROBE falling to SAEN reaching the array. With a
     pause, the run also stops that long after STROBE falls and resumes at once."""
-    _, rise, fall, end = write_window()
+    _, rise, fall, end = write_window(timing)
     rupture = rise + RUPTURE_AFTER
     row, column = target
     run = [f"stop when time = {rupture:g}u"]
@@ -140,19 +145,20 @@ def analysis(target, step, pause=None, ron=50e3):
             lines += [f"let oxide{each_row}_{each_column} = abs(v(xdut.xarray.wp{each_row}) - v(xdut.xarray.ch{each_row}_{each_column}))",
                       f"meas tran peak{each_row}_{each_column} max oxide{each_row}_{each_column}"]
     lines.append(f"meas tran least{row}_{column} min oxide{row}_{column} from={rise + 0.5:g}u to={rupture:g}u")
-    taken = readback_window()[2]
+    taken = readback_window(timing)[2]
     lines += [f"meas tran readback{bit} find v(q{bit}) at={taken:g}u" for bit in range(COLUMNS)]
     lines += [f"meas tran readback_vdd find v(vdd) at={taken:g}u", "let half = v(vdd)[0] / 2",
               "meas tran sense_release trig v(strobe) val=$&half fall=1 targ v(xdut.saen_on) val=$&half rise=1"]
     return "\n".join(lines + [".endc", ""])
 
 
-def write_bit(index, target, folder, netlist, header, minutes, ron=50e3):
+def write_bit(index, target, folder, netlist, header, minutes, ron=50e3, timing=TIMING):
     """Log of the write run of one bit, run again with the next settings after each stop on the time step."""
     body = ROOT / "benches" / "main_write.inc"
     for attempt, (options, step, pause) in enumerate(WRITE_SETTINGS):
         write = deck(f"Finbrak main bench, write of bit {target}", body, folder, netlist, header,
-                     extra=word_levels(target), after=options + analysis(target, step, pause, ron), name=f"main_write{index}")
+                     extra=word_levels(target), after=events(timing) + options + analysis(target, step, pause, ron, timing),
+                     name=f"main_write{index}")
         try:
             return simulate(write, minutes)
         except BenchError as error:
@@ -167,12 +173,32 @@ def write_bit(index, target, folder, netlist, header, minutes, ron=50e3):
                   f"{options.replace('.option ', '').strip()} and a {step} largest step")
 
 
-def write_all(targets, folder, netlist, header, minutes, workers, ron=50e3):
+def write_all(targets, folder, netlist, header, minutes, workers, ron=50e3, timing=TIMING):
     """Figures of every target's write run, the runs side by side."""
     def one(index):
-        return measured(write_bit(index, targets[index], folder, netlist, header, minutes, ron), wanted(targets[index]))
+        return measured(write_bit(index, targets[index], folder, netlist, header, minutes, ron, timing), wanted(targets[index]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, range(len(targets))))
+
+
+def header_settings(header):
+    """The write timing, with any of its names that the header sets (.param NAME=VALUE) in place of the defaults,
+    and whether the header asks for the write runs alone (.param readback_only=1)."""
+    text = Path(header).read_text()
+    timing = dict(TIMING)
+    readback_only = False
+    for name, value in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*(\S+)", text):
+        name = name.lower()
+        if name in timing or name == "readback_only":
+            try:
+                number = float(value)
+            except ValueError:
+                raise BenchError(f"the header's {name} is not a number: {value}") from None
+            if name == "readback_only":
+                readback_only = number != 0
+            else:
+                timing[name] = number
+    return timing, readback_only
 
 
 def local_copy(path, folder):
@@ -181,7 +207,7 @@ def local_copy(path, folder):
     text = path.read_text()
     text = text.replace(".include sg13g2_stdcell.spice", f'.include "{kit_cells}"')
     text = text.replace("$ROOT/build/rtl/finbrak_seq.vvp", "./finbrak_seq.vvp")
-    for name in ("cells.inc", "pattern.inc"):
+    for name in ("cells.inc", "pattern.inc", "array_read.inc"):
         text = text.replace(f".include {name}", f'.include "{ROOT / "benches" / name}"')
     if ".include sequencer.inc" in text:
         text = text.replace(".include sequencer.inc", f'.include "{local_copy(ROOT / "benches" / "sequencer.inc", folder)}"')
@@ -230,7 +256,8 @@ def main(argv=None):
         print(f"main: error: {missing} is not set; run this bench under signoff", file=sys.stderr)
         return 2
     try:
-        runs = write_all(TARGETS, folder, netlist, header, options.minutes, options.workers, options.ron)
+        timing, readback_only = header_settings(header)
+        runs = write_all(TARGETS, folder, netlist, header, options.minutes, options.workers, options.ron, timing)
         values = combined(TARGETS, runs)
         written, write_errors = judged(TARGETS, values)
         wrong_back = sum(readback_errors(target, run) for target, run in zip(TARGETS, runs))
@@ -238,27 +265,34 @@ def main(argv=None):
         selected = [values["least{}_{}".format(*target)] for target in TARGETS]
         others = [values[f"peak{row}_{column}"] for row in range(ROWS) for column in range(COLUMNS)
                   if (row, column) not in TARGETS]
-
-        vvp = folder / "finbrak_seq.vvp"
-        vvp.unlink(missing_ok=True)
-        vvp.symlink_to(ROOT / "build" / "rtl" / "finbrak_seq.vvp")
-        read = deck("Finbrak main bench, read run", ROOT / "benches" / "main_read.inc", folder, netlist, header,
-                    extra=resistances(written, options.ron), after=READ_OPTIONS)
-        result = measured(simulate(read, options.minutes), ["bit_errors", "done_level", "vdd_end"])
+        if readback_only:
+            print("main: the header asks for the write runs alone (readback_only), so the sequencer's read is not run "
+                  "and errors counts the writes and their read-backs only")
+            result = None
+        else:
+            vvp = folder / "finbrak_seq.vvp"
+            vvp.unlink(missing_ok=True)
+            vvp.symlink_to(ROOT / "build" / "rtl" / "finbrak_seq.vvp")
+            read = deck("Finbrak main bench, read run", ROOT / "benches" / "main_read.inc", folder, netlist, header,
+                        extra=resistances(written, options.ron), after=READ_OPTIONS)
+            result = measured(simulate(read, options.minutes), ["bit_errors", "done_level", "vdd_end"])
     except BenchError as error:
         print(f"main: error: {error}", file=sys.stderr)
         return 2
-    read_errors = result["bit_errors"]
-    done_missing = int(result["done_level"] < 0.5 * result["vdd_end"])
     print(f"main: {len(written)} cells written: {sorted(written)}")
     print(f"selected_least_v = {min(selected):.4f}")
     print(f"unselected_peak_v = {max(others):.4f}")
     print(f"write_errors = {write_errors}")
     print(f"readback_errors = {wrong_back}")
     print(f"sense_release_ns = {release * 1e9:.1f}")
-    print(f"read_errors = {read_errors:g}")
-    print(f"done_missing = {done_missing}")
-    print(f"errors = {write_errors + wrong_back + read_errors + done_missing:g}")
+    errors = write_errors + wrong_back
+    if result is not None:
+        read_errors = result["bit_errors"]
+        done_missing = int(result["done_level"] < 0.5 * result["vdd_end"])
+        print(f"read_errors = {read_errors:g}")
+        print(f"done_missing = {done_missing}")
+        errors += read_errors + done_missing
+    print(f"errors = {errors:g}")
     return 0
 
 

@@ -94,6 +94,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 | `make test` | unit tests of the measurement scripts, the sequencer's Icarus test, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the column with layout/otp_column.py and the kit's PCells into build/layout/otp_column.gds; `make signoff` runs it first |
 | `make crossings` | every block testbench at the crossings of the specification's ranges, outside CI (tools/crossings.py) |
+| `make readback-cases` | the main bench's writes and read-backs with PGM held late, SAEN high through the pulse and an 11 us pulse at slow, and at sf with VPP 3.6 V, outside CI; results in doc/datasheet.md |
 | `make block-NAME` | one block testbench from `benches/blocks/` at the typical corner |
 | `signoff sim signoff/finbrak.toml BENCH --corner NAME` | one whole-circuit bench at one corner |
 | `python3 tools/gen_netlists.py` | rewrites the generated netlists (the macro, the array and the bench includes) |

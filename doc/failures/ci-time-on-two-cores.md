@@ -39,3 +39,15 @@ What was tried and did not help:
 
 Still to try: stress windows shorter than 10 us, so that the review and repeat benches need not run past 11 us, and one operating point for the eight writes of a corner, whose pins all start low.
 
+
+## Fourth attempt, with the read-backs
+
+The read-back after each write took the CI run of a5fa0a4 to 42.9 minutes and 236.7 CPU minutes. We profiled the main bench at typical on an idle machine (`signoff sim signoff/finbrak.toml main --corner typical`, 13.6 CPU minutes and 6.3 minutes of wall time):
+- The eight writes took about 545 CPU seconds with two stops, and the read run 267 s. The read run alone sets the wall time of a corner once its writes are done.
+- A write takes 565 accepted and 197 rejected time points and 4,662 Newton iterations, 536 of them for the operating point. Matrix loading (device evaluation) is 90% of its time, about 10 ms an iteration. The points sit on the events: about 55 each at the A and WLEN edges, 93 at STROBE's rise, 159 at its fall and the discharge, and 145 in the read-back. The plateau takes a point every 100 ns.
+- The read run takes 3,185 accepted and 1,414 rejected points for its 16 words, about 135 a word. The clock edges take 4 points every 20 ns, 18% of the points.
+- The iteration limit itl4 (5 or 30), vntol 1e-5, abstol 1e-9 and skipping the direct operating-point iteration left the write's iterations within 4% of the default.
+- Starting each write at an operating point with A, D, PGM and WLEN already at their levels cut the points by 21% and the CPU time by 12%. It also moved the largest unselected oxide voltage of the run from 2.08 to 1.67 V, because part of the peak comes from the pin edges before the pulse, so it was not kept.
+- A margin sample takes 5.1 s: 3.0 s to parse and expand the netlist and 3.0 s for 691 iterations, most of them dynamic gmin stepping at the first point. `optran` with no direct iteration, or with source stepping alone, and itl1 = 15 did not shorten it.
+
+No change found here cuts the CPU time by more than a few percent without removing an event that a row judges. The budget stays unmet, and the row stays in signoff/pending.
