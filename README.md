@@ -40,10 +40,10 @@ Only `SIGNOFF PASS` from `signoff run` is signed off, and the last run was `SIGN
 | program_thick_oxide | 3.6 V | 3.41 V at typical, 3.25 V at slow, 3.27 V at sf; 3.72 V at fast and fs (unmet) | all five | extracted column, CI run |
 | gate_supply_stability | 10 % | 8.93 % at slow, 1.72 to 4.63 % elsewhere | all five | schematic, CI run (benches/stability.sp) |
 | column_read (finbrak_column) | 0 bits | 0 for both patterns, judged by signoff on the layout (DRC clean, LVS matched) | all five | extracted column alone with the reference's schematic, CI run |
-| model_access | 15 % | not measured: the real-number model is not built yet (pending) | all five | none |
 | logic_bench | 0 checks | not measured: the bench around the model is not built yet (pending) | none | none |
 | flow_violations | 0 violations | not measured: the sequencer has not been through the OpenROAD flow (pending) | none | none |
 | flow_slack_slow, flow_slack_fast | 0 ns | not measured: as flow_violations (pending) | slow and fast cell corners | none |
+| model_access | 15 % | 0.0 % at typical, 0.8 % at slow, 4.4 % at fast, 1.7 % at sf, 3.5 % at fs (model against the transistors' read of words 0 to 2; 4.04 against 4.04 ns at typical, 4.45 against 4.26 ns at fast) | all five | model and extracted column, `signoff sim ... model` at each corner on the tree of this commit, before the CI run |
 | logic_reset | 0 outputs | 0 | Icarus | CI run (`make logic-reset`) |
 
 Project rows, each for a finding of the design review (doc/design_review.rst):
@@ -67,7 +67,7 @@ Project rows, each for a finding of the design review (doc/design_review.rst):
 | power_up_ready | 1.08 V | READY at VDD 0.92 V (sf) and 0.76 V (fs) (unmet) | sf, fs | extracted column, CI run |
 | read_low_vpp (C10) | 0 bits | 0 at the lowest VPP that asserts READY (2.33 V at -40 C, 2.35 V at 125 C) | slow, -40 and 125 C | extracted column, CI run |
 
-The planted circuit fault (tests/faults/column_pulldown_enable.patch) and the planted layout fault (tests/faults/clamp_source_via.patch, a missing via on the clamp's source, caught by LVS) are both caught in the CI run. The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C (benches/blocks/read_column.sp). VWP ramps in 39 to 73 ns between VDD and VPP over the crossings below (benches/blocks/program_path.sp). The delay from WLEN and PGM to FIRE is 268 ns at typical and 217 to 485 ns over the corners (benches/blocks/decoder.sp and the prog_repeat bench), the discharge 54 ns at typical. The VPP clamp releases HOLD 1.01 us after VDD is good at typical (benches/blocks/power_up.sp).
+The planted circuit fault (tests/faults/column_pulldown_enable.patch) and the planted layout fault (tests/faults/clamp_source_via.patch, a missing via on the clamp's source, caught by LVS) are both caught in the CI run of a5fa0a4. A second planted circuit fault, tests/faults/reference_source_mirror.patch (the reference's source mirror at twice its width, so I_P exceeds I_B and the model's trip point falls below zero), makes the model bench's column deck fail, so model_access has no figure; run on one corner by hand, in CI from this commit. The sense trip point is 3.68 uA at typical and 3.64 uA at slow -40 C (benches/blocks/read_column.sp). VWP ramps in 39 to 73 ns between VDD and VPP over the crossings below (benches/blocks/program_path.sp). The delay from WLEN and PGM to FIRE is 268 ns at typical and 217 to 485 ns over the corners (benches/blocks/decoder.sp and the prog_repeat bench), the discharge 54 ns at typical. The VPP clamp releases HOLD 1.01 us after VDD is good at typical (benches/blocks/power_up.sp).
 
 ## Corner crossings
 
@@ -110,6 +110,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 | late | as the main bench's read run, with VDD on and VPP off at the operating point, VPP arriving 0.5 us after the sequencer leaves reset | late_vpp_read, late_vpp_done |
 | margin | the array alone in DC with row 5 selected and its own test current on every bitline; one DC analysis, paused after each point, steps each column's current up until its output switches and then halves the bracket to 16 nA, for each side; a failed operating point is settled by a 1 us transient | margin_programmed, margin_blank |
 | prog | one bit (row 5, column 2) programmed with a 10 us pulse in a checkerboard, from the operating point; tools/stress.py reads every device's terminals (with sense_on = 1, SAEN high and PRE_N low from before PGM) | program_selected, program_row_unselected, program_thin_oxide, program_thick_oxide, sequence_row_unselected, program_sense_on |
+| model | short decks of the blocks at the corner (benches/model/) give the real-number model's parameters (tools/model_params.py, tools/model_program_params.py); the model reads words 0 to 2 of the checkerboard in Icarus (model/read_tb.sv), and the transistors read the same words on the array alone with the extracted column (benches/model/transistor_read.inc); access times, trip points, cell currents and the access time's error | model_access |
 | logic | the sequencer's Icarus testbench, reset test only | logic_reset |
 | stability | the gate supply with its 16 row drivers, a programmed row and the column drivers, three 0.6 us pulses: unloaded, and with a 100 uA load stepped on and off in mid-ramp; VWP's largest excursion past its settled level in percent of the ramp | gate_supply_stability |
 | review | five cases on the program pins, judged by tools/stress.py and by a count of antifuses that reach 2.95 V: STROBE or PGM during a read and two D bits (1), A changing and PGM or WLEN falling mid-pulse (2), the selected antifuse ruptured to 5 kOhm mid-pulse (3), VDD lost before a 10 us pulse ends (4), and VPP first with VDD ramping over 100 us (5) | review_*, power_up_* |
@@ -144,6 +145,7 @@ The whole `.ci/run` took 42.9 minutes of wall time and 236.7 CPU minutes (14100 
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `finbrak.spice` and `finbrak_array.spice` are generated |
 | `rtl/` | the sequencer `finbrak_seq.sv` and its d_cosim wrapper |
+| `model/` | the real-number model: `finbrak_model.sv` (read path, top), `finbrak_program.sv` (program path and READY), and their testbenches `read_tb.sv` and `program_tb.sv` |
 | `benches/` | whole-circuit testbenches and, under `blocks/`, one testbench per block |
 | `layout/` | the column's layout script |
 | `tools/` | `stress.py` (oxide stress of every device in a program run), `access.py` (read access time), `main_bench.py` (the main bench), `crossings.py` (make crossings), `gen_netlists.py` |

@@ -37,7 +37,7 @@ The whole word's read current leaves one gate line, so the gate line's path to V
 The row drivers take their high level from one switched rail, VWP, in the gate_supply block:
 - VWP = VDD through an sg13_hv nMOS switch whose gate is at VPP, in read and in program outside a pulse.
 - VWP = VPP through an sg13_hv pMOS during a program pulse (FIRE high). The pMOS gate moves slowly, so VWP rises from VDD to VPP and falls back in 20 to 100 ns. This is the only slow edge in the macro.
-- VWPHI (VDD domain) is high while VWP is above its threshold, about VDD + |Vt(hv pMOS)|: 1.85 to 1.92 V in the block bench, well under the 2.6 V that an unselected antifuse may see.
+- VWPHI (VDD domain) is high while VWP is above its threshold, about VDD + |Vt(hv pMOS)|: 1.77 V (sf) to 2.01 V (fs) over the five corners in a DC sweep of the gate supply (the model bench's program_path deck), well under the 2.6 V that an unselected antifuse may see.
 
 Each switch gate is slewed by a limited current against a Miller capacitor to VWP, so the ramps hold their 40 to 70 ns over load and corner. That is a local feedback loop around each switch. Its stability is judged by the row gate_supply_stability on benches/stability.sp, which steps a 100 uA load on and off in each ramp with the 16 row drivers and a programmed row as load.
 
@@ -51,7 +51,7 @@ Exactly one bit is programmed per pulse. The sequence at the pins, with the data
 2. WLEN rises. The selected row gets WL = VDD and WP = VWP = VDD. The unselected channel nodes on the row charge to about VDD - Vt through AT and BM.
 3. STROBE rises for 11 us. FIRE rises and VWP, with the row's gate line, ramps to VPP. The selected antifuse sees VPP. The unselected channel nodes on the row are boosted, and BM stops conducting once MID reaches VGBM - Vt(hv), so the boost never reaches the access device.
 4. STROBE falls. VWP ramps back to VDD, so the gate line stops at VDD and never falls to VSS with a charged channel node under it.
-5. Once VWPHI falls after a pulse, the macro pulls every bitline to VSS by itself, with WL still on. This empties the channel nodes that R_OFF and gate tunnelling charged towards VPP during the pulse. From then on each antifuse on the row sees at most the VWPHI threshold (1.8 V), falling to VDD.
+5. Once VWPHI falls after a pulse, the macro pulls every bitline to VSS by itself, with WL still on. This empties the channel nodes that R_OFF and gate tunnelling charged towards VPP during the pulse. From then on each antifuse on the row sees at most the VWPHI threshold (at most 2.01 V), falling to VDD.
 6. At least 100 ns after STROBE falls, WLEN falls, then PGM.
 
 A verify read may follow at once, within a recovery time that the datasheet gives. While PGM or DIS is high the decoder gates SAEN and PRE_N off before they reach the array, so the reference's mirrors, sinks and clamp and the sense amplifiers are off (the IREF diode and IOK stay on, so READY does not move), and the column drivers hold the bitlines (driven for programming while PGM is high, all at VSS while DIS is high). The read must wait for the later of PGM falling and DIS clearing (the sense's release) and then for the bias lines to settle, the same 320 ns as SAEN's lead before a pass. The first PRE_N of the read falls at least 0.7 us after STROBE and at least 320 ns after PGM has fallen and SAEN has risen, and a sequencer pass after programming starts from a reset released at least 0.7 us after STROBE. We chose a datasheet time over a hold-off in the macro. The macro cannot stretch a read that the pins time, so a hold-off would need a new busy output, and a controller that counts the 11 us pulse can count 0.7 us as easily. The release came 255 ns after STROBE at slow in the main bench, and its figure at each corner is in the datasheet.
@@ -96,7 +96,7 @@ One block a file, hand-written SPICE under `cells/`. Port orders below are bindi
 | reference | IREF VCLAMP VNB VPB IOK SAEN VDD VSS | IREF diode, mirrors to the 8 columns, clamp replica, IREF-present flag IOK |
 | row_decoder | WL0..WL15 ROWON0..ROWON15 PD0..PD7 PU0..PU7 FIRE A0..A3 WLEN PGM STROBE D0..D7 VWPHI SAEN PRE_N SAEN_ON PRE_N_ON VDD VSS | static 4-to-16 decoder, word-line drivers, program interlock, column control, and the sense gating: SAEN_ON and PRE_N_ON are SAEN and PRE_N while PGM and DIS are low, and feed the array's SAEN and PRE_N |
 | gate_driver | WP ROWON HOLD VWP VPP VDD VSS | one row: level shifter, output stage between VWP and VSS |
-| gate_supply | VWP VWPHI FIRE HOLD VPP VDD VSS | the switched rail, its slow edges and VWPHI (high above 1.4 to 1.8 V) |
+| gate_supply | VWP VWPHI FIRE HOLD VPP VDD VSS | the switched rail, its slow edges and VWPHI (high above VDD + 0.59 to 0.79 V) |
 | column_driver | BL PD PU VDD VSS | one column: current-limited pull-down (PD high), pull-up to VDD (PU high), off in read |
 | blocking_bias | VGBM VPP VSS | two rppd and a diode-connected sg13_hv nMOS on VPP |
 | vpp_clamp | HOLD VDD VPP VSS | HOLD (VPP domain) high while VDD is absent or not yet good for a delay |
@@ -130,6 +130,18 @@ There is no self-biased block: every bias comes from IREF, from VPP through rppd
 ## Sequencer
 
 The sequencer runs from CLK at 50 MHz. A word takes five cycles (100 ns): cycle 0 sets the address and precharges (PRE_N low), cycles 1 and 2 have the word line on (WLEN high, PRE_N high), cycle 3 latches Q on its first edge, 40 ns after the word line rises, and turns the word line off, and cycle 4 is recovery. A pass raises SAEN 16 cycles (320 ns) before word 0's first cycle, so that the reference has brought VNB, VPB and VCLAMP within 1% of their settled levels when word 0 is latched (review R16), and SAEN stays high to the end of the pass. All 16 words take 1.6 us after that lead, and DONE rises 1.92 us after SAEN. Reset is asserted asynchronously and released synchronously, and every output is defined during and after reset. DONE stays low until READY, and a new pass starts whenever READY rises. In the main bench's read run and in the late-supply bench the RTL runs under ngspice's d_cosim (Icarus), and its outputs reach the macro through kit buffer cells, so the macro sees real edges. The main bench writes word r bit r for r = 0 to 7, each bit in a run of its own from the operating point, without the sequencer and with every antifuse at R_OFF; the eight runs go side by side, and the written antifuses are at R_ON for the read run. No main-bench run ramps the supplies from zero. Each write run raises A, D and PGM, then WLEN 0.2 us later, and STROBE 0.8 us after A for 1.5 us, so that STROBE is already high when the FIRE delay (at most 485 ns after WLEN) ends and starts the pulse. The target's antifuse is switched to R_ON 1 us into the pulse, as a rupture would, and the run ends with a read-back of the word at the datasheet's shortest program-then-read timing: WLEN falls 100 ns after STROBE, PGM and D 1 ns later as SAEN rises, PRE_N falls 0.7 us after STROBE for 20 ns, and Q is taken 40 ns after WLEN rises again. Each wrong bit of a read-back counts in main.errors. The read bench, which runs at every corner and pattern, drives the sequencer's exact word timing from PWL sources through the same buffers instead. Its runs of patterns 0 and 1 read the array alone (finbrak_array), with each word line and row select from a kit buffer as the margin bench drives them, because the read rows hold from the word line's rise and the main bench already reads through the decoder at every corner; the decoder's 516 MOS devices then stay out of each time point. The run with every bit programmed (pattern 2), which gives the supply current of the whole macro, reads through the macro's pins. Any XSPICE device makes ngspice lower its truncation-error tolerance to 1, which made one sequenced read from power-up take 21 minutes on a loaded machine. The default 7 (option xtrtol) stopped on the time step in the supply ramp, so the sequenced runs and the read bench start at the operating point, where the VPP clamp has released, and use the default with a relative tolerance of 1e-3. The late-supply run starts with VDD on and VPP off, so it still passes through the clamp's release.
+
+## Model
+
+model/finbrak_model.sv is a real-number SystemVerilog model of the macro with the macro's pins. Its supplies and IREF are set by a task (`set_supplies`), its antifuse resistances by another (`set_resistance`), so it reads any pattern and any R_ON, and its parameters come from a file (`load_parameters`, one `name value` line each, which stops on a missing or garbled line). The read path is in finbrak_model and the program path and READY in finbrak_program (model/finbrak_program.sv), which finbrak_model instantiates.
+
+Read. The model integrates each column's sense node and bitline and the three shared bias lines in 10 ps steps. A selected programmed cell drives (VDD - V_BL) / (R_ON + R_path) into its bitline until the access device cuts off, a blank one its leakage, and the column's other cells add their leakage at V_BL. The clamp passes I_B less the cell current, the reference source feeds I_P, and the sense node moves with the difference over its capacitance, with the couplings into and from VCLAMP, VPB and VNB that a precharge and a word line kick. Q follows the sense node through the output inverter's threshold and delay. The word line follows WLEN after the decoder's delay, and the array's precharge follows PRE_N after its own. Q is X while SAEN is low or gated, for a word line that rises before the bias lines have settled after SAEN, and when VDD is more than 1% off the parameters' corner. The model also gives the read's supply current.
+
+Program. FIRE, ARM and its delay, PA, DIS and the latches follow the interlock above. VWP ramps between VDD and VPP with the gate supply's delays and edge times, and VWPHI falls at its threshold. The selected antifuse sees VWP less the drops of the switch, the row driver and the column path for its resistance, with the column pull-down's current limit after a rupture, and the unselected antifuses on the row see VWP less the channel node's precharge and boost. `sense_off` holds the read off from PGM until the discharge clears, and the model keeps the time from STROBE falling to that release. READY follows VPP's assert and release levels and IOK's threshold on IREF, after the VPP clamp's delay once VDD is good.
+
+Parameters. The model bench (tools/model_bench.py) runs short decks of the blocks at its corner through signoff's netlist and header: benches/model/read_column.inc (the drawn column, extracted, with the reference, the blocking bias, the gate supply, a gate driver and a column driver), read_reference.inc, read_decoder.inc, program_interlock.inc, program_path.inc, program_channel.inc and ready_supplies.inc. tools/model_params.py and tools/model_program_params.py turn what the decks print into the parameter file, and no parameter is taken from a whole-array read or fitted to the transistors' access time. The bench then reads words 0 to 2 of the checkerboard with the model (model/read_tb.sv in Icarus) and with the transistors (benches/model/transistor_read.inc, the array alone with the extracted column in all eight places, word lines from kit buffers, the same timing), and prints the access times, the trip points, the cell currents and their error for the row model_access.
+
+The transistor read has no decoder, so its precharge and word line move together, while the model's array sees the decoder's PRE_N release 0.10 to 0.23 ns before the word line. With the model given the transistor read's simultaneous timing (a run outside CI), its access time came out 3.0 to 6.1% slower than the transistors' at the five corners, so part of the agreement in the row comes from that lead.
 
 ## Budgets
 

@@ -66,7 +66,7 @@ The sense's release after STROBE falls, from the main bench's write runs (1.5 us
 
 Each figure is the largest of the eight write runs at its corner, from the CI run of a5fa0a4 (the extracted column in all eight places, the other blocks as schematics).
 
-`make readback-cases` runs the same eight writes and read-backs with the timing varied (the writes alone, without the sequencer's read). At slow, with PGM and D falling 0.5 us after STROBE and the first PRE_N 0.82 us after STROBE (320 ns after PGM), the sense was released 500 ns after STROBE, when PGM fell, and all eight read-backs were right. With SAEN high through the pulse the release came at 255 ns and after an 11 us pulse at 256 ns, with every read-back right. At sf, -40 C, 1.08 V with VPP at 3.6 V every read-back was right (release 196 ns), but the write of word 2 bit 2 held only 2.28 V across its antifuse 0.5 us after STROBE rose, against 2.95 V, so the run counts one write error. That crossing is open (signoff/pending, crossing_gate_supply_cold).
+`make readback-cases` runs the same eight writes and read-backs with the timing varied (the writes alone, without the sequencer's read; run on the tree of commit 6e9f2c5, the extracted column with the other blocks as schematics). At slow, with PGM and D falling 0.5 us after STROBE and the first PRE_N 0.82 us after STROBE (320 ns after PGM), the sense was released 500 ns after STROBE, when PGM fell, and all eight read-backs were right. With SAEN high through the pulse the release came at 255 ns and after an 11 us pulse at 256 ns, with every read-back right. At sf, -40 C, 1.08 V with VPP at 3.6 V every read-back was right (release 196 ns), but the write of word 2 bit 2 held only 2.28 V across its antifuse 0.5 us after STROBE rose, against 2.95 V, so the run counts one write error. That crossing is open (signoff/pending, crossing_gate_supply_cold).
 
 ## Changes from the published cell
 
