@@ -120,24 +120,25 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 
 Every whole-circuit run starts at the operating point, where the VPP clamp has released and READY is high (VPP off for the late bench), because the supply ramp both costs time and stops ngspice on its time step at the looser tolerances that the benches use (doc/failures/ci-time-on-two-cores.md, doc/failures/write-run-time-step.md); the macro's power-up from zero is simulated by the block bench benches/blocks/power_up.sp and, with VPP first and a 100 us VDD ramp, by case 5 of the review bench. The main bench's write runs take VDD and VPP from ideal sources, since behind the 0.5 and 2 Ohm of the other benches' sources they stopped on their time step wherever VWP fell back after a pulse. A read bench run from the operating point gives a shorter access time than one 2.1 us after power-up did (3.78 against 4.71 ns at slow, 125 C, both at a relative tolerance of 1e-4); which node was still settling at 2.1 us has not been found.
 
-CPU time of each bench in the CI run of a5fa0a4, sampled every 2 s from /proc for every process whose working folder is below the run's build/signoff (so each run's last 2 s may be missed). For its first 25 minutes a margin-bench investigation of up to four ngspice processes shared the 8 cores, so these times and the wall time are higher than on an idle machine. The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs.
+CPU time of each bench in the CI run of 8329c97, sampled every 2 s from /proc for every process whose working folder is below the run's build/signoff (so each run's last 2 s may be missed), on an otherwise idle machine. The main bench runs its eight writes side by side at each of its five corners while signoff runs eight jobs.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| main | 5 | 93.2 |
-| margin | 300 | 33.1 |
-| read | 17 | 31.6 |
-| review | 6 | 21.6 |
-| prog | 6 | 21.4 |
-| prog_repeat | 2 | 9.3 |
-| late | 1 | 7.9 |
-| prog, planted fault | 1 | 3.0 |
+| main | 5 | 79.9 |
+| margin | 300 | 26.4 |
+| read | 17 | 24.7 |
+| prog | 6 | 15.7 |
+| review | 6 | 15.6 |
+| model | 5 | 8.2 |
+| prog_repeat | 2 | 6.5 |
+| late | 1 | 5.8 |
 | column (finbrak_column) | 10 | 3.0 |
-| low_vpp | 2 | 2.8 |
-| stability | 5 | 2.3 |
-| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 7.4 |
+| prog, planted fault | 1 | 2.8 |
+| stability | 5 | 2.2 |
+| low_vpp | 2 | 1.8 |
+| everything else (unit tests, layout, DRC, LVS, extraction, kernel) | | 8.3 |
 
-The whole `.ci/run` took 42.9 minutes of wall time and 236.7 CPU minutes (14100 s user and 104 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (signoff/pending, ci_budget). The main bench took 93.2 of them, against 70.5 in the run of a168421 before the read-backs: its writes stopped on their time step 15 times and ran again (2 at typical, 4 at slow, 9 at sf, none at fast and fs). `make sim` on a fresh clone of a5fa0a4 with an empty HOME took 7.8 minutes and 16.3 CPU minutes, with the same investigation running beside it.
+The whole `.ci/run` took 30.8 minutes of wall time and 200.9 CPU minutes (11967 s user and 88 s system time of all its processes), against a budget of 30 minutes and 180 CPU minutes: the budget is not met (signoff/pending, ci_budget). The CI run of 70d6aec before it, with a second planted fault that was then taken out, took 31.8 minutes and 211 CPU minutes. `make sim` on a fresh clone of a5fa0a4 with an empty HOME took 7.8 minutes and 16.3 CPU minutes.
 
 ## Layout of the repository
 
