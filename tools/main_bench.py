@@ -60,6 +60,11 @@ class BenchError(Exception):
         self.log = log  # what ngspice printed, where it ran
 
 
+def printed(log):
+    """{name: value} of every line 'name = number' that a run printed."""
+    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", log)}
+
+
 def measured(log, names):
     """{name: value} of the lines 'name = number' that the run printed, for every name asked."""
     found = {}
@@ -181,24 +186,26 @@ def write_all(targets, folder, netlist, header, minutes, workers, ron=50e3, timi
         return list(pool.map(one, range(len(targets))))
 
 
+def header_numbers(header, names):
+    """{name: value} of the header's .param lines for the names asked that it sets; a value that is not a number
+    fails."""
+    found = {}
+    for name, value in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*(\S+)", Path(header).read_text()):
+        name = name.lower()
+        if name in names:
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise BenchError(f"the header's {name} is not a number: {value}") from None
+    return found
+
+
 def header_settings(header):
     """The write timing, with any of its names that the header sets (.param NAME=VALUE) in place of the defaults,
     and whether the header asks for the write runs alone (.param readback_only=1)."""
-    text = Path(header).read_text()
-    timing = dict(TIMING)
-    readback_only = False
-    for name, value in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*(\S+)", text):
-        name = name.lower()
-        if name in timing or name == "readback_only":
-            try:
-                number = float(value)
-            except ValueError:
-                raise BenchError(f"the header's {name} is not a number: {value}") from None
-            if name == "readback_only":
-                readback_only = number != 0
-            else:
-                timing[name] = number
-    return timing, readback_only
+    found = header_numbers(header, (*TIMING, "readback_only"))
+    readback_only = found.pop("readback_only", 0) != 0
+    return {**TIMING, **found}, readback_only
 
 
 def local_copy(path, folder):

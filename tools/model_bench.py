@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from access import access  # noqa: E402
-from main_bench import NUMBER, BenchError, deck, simulate  # noqa: E402
+from main_bench import BenchError, deck, header_numbers, printed, simulate  # noqa: E402
 from rawfile import RawError, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,24 +28,18 @@ LATCH = 40e-9
 RON = 50e3
 
 
-def printed(log):
-    """{name: value} of every line 'name = number' that a run printed."""
-    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", log)}
-
-
 def corner(header):
     """Supply levels and temperature that the header sets."""
-    text = Path(header).read_text()
-    found = {}
-    for key, pattern in (("vdd", r"(?mi)^\.param\s+vdd\s*=\s*(\S+)"), ("vpp", r"(?mi)^\.param\s+vpp\s*=\s*(\S+)"),
-                         ("temp", r"(?mi)^\.temp\s+(\S+)")):
-        match = re.search(pattern, text)
-        if not match:
-            raise BenchError(f"the header {header} sets no {key}")
+    found = header_numbers(header, ("vdd", "vpp"))
+    match = re.search(r"(?mi)^\.temp\s+(\S+)", Path(header).read_text())
+    if match:
         try:
-            found[key] = float(match[1])
+            found["temp"] = float(match[1])
         except ValueError:
-            raise BenchError(f"the header's {key} is not a number: {match[1]}") from None
+            raise BenchError(f"the header's temp is not a number: {match[1]}") from None
+    missing = [key for key in ("vdd", "vpp", "temp") if key not in found]
+    if missing:
+        raise BenchError(f"the header {header} sets no {', '.join(missing)}")
     return found
 
 
@@ -154,7 +148,7 @@ def main(argv=None):
         print(f"model_{name} = {model['model_' + name]:.4f}")
         print(f"transistor_{name} = {transistors['transistor_' + name]:.4f}")
     # An access time of a read that returns wrong bits means nothing, on either side.
-    wrong = {side: values[f"{side}_bit_errors"] for side, values in (("model", model), ("transistor", transistors))}
+    wrong = {side: figures[f"{side}_bit_errors"] for side, figures in (("model", model), ("transistor", transistors))}
     if any(wrong.values()):
         print("model: error: wrong bits read, " + ", ".join(f"{count:g} by the {side}" for side, count in wrong.items())
               + "; the access times are not compared", file=sys.stderr)
