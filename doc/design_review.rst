@@ -296,6 +296,11 @@ A reviewer read the specification, the changed plan and the netlists of the seco
      - ss and sf at -40 C with VDD 1.08 V and VPP 3.6 V had not been run.
      - None needed. The two crossings stay in ``make crossings``.
      - tools/crossings.py (ss_1v08_m40c_vpp3v6, sf_1v08_m40c_vpp3v6)
+   * - C13
+     - serious
+     - The prog bench at ss, -40 C, 1.08 V with VPP 3.6 V: unselected antifuses on row 5 reached 2.610 V, because BM's channel took most of the boost.
+     - BM narrowed from 2.5 to 1 um (doc/failures/unselected-antifuse-cold-vpp-high.md).
+     - row_unselected_vpp_high
    * - B9
      - serious
      - CI took 44.6 minutes and 298 CPU minutes on 8 cores.

@@ -116,7 +116,7 @@ def middle(box, axis=1):
 bit = layout.create_cell("otp_column_bit")
 Device(bit, "ptap1", {"w": "0.78u", "l": "0.78u"}, 0.0, 1.1, False)
 antifuse = Device(bit, "nmos", {"w": "0.5u", "l": "0.2u", "ng": "1"}, 1.10, 0.55, False)
-blocking = Device(bit, "nmosHV", {"w": "2.5u", "l": "0.45u", "ng": "1"}, 2.52, 0.55, False)
+blocking = Device(bit, "nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}, 2.52, 0.55, False)
 access = Device(bit, "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 4.19, 0.55, False)
 rect(bit, M1, 0.14, 0, 0.64, PITCH)                                            # VSS
 rect(bit, TGO, blocking.active[0] - 0.27, 0, blocking.active[2] + 0.27, PITCH)

@@ -73,7 +73,7 @@ xwirenb vnb 0 cparasitic c=69f
 xwireclamp vclamp 0 cparasitic c=20f
 xwirepb vpb 0 cparasitic c=9f
 xatload mid_load wl0 bitline_load 0 sg13_lv_nmos w=1u l=0.13u m=7
-xbmload channel_load vgbm mid_load 0 sg13_hv_nmos w=2.5u l=0.45u m=7
+xbmload channel_load vgbm mid_load 0 sg13_hv_nmos w=1u l=0.45u m=7
 xafload channel_load wp0 channel_load 0 sg13_lv_nmos w=0.5u l=0.2u m=7
 
 * FORCING

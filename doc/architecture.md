@@ -150,7 +150,7 @@ Read margin at 1.08 V, R_ON 50 kOhm, offsets added linearly:
 | item | budget |
 |---|---|
 | V_BL | 0.2 V while the clamp conducts |
-| R_path: AT, BM and the gate line's share of the VDD path | at most 6 kOhm (2.9 to 3.9 kOhm with AT 1 um and BM 2.5 um) |
+| R_path: AT, BM and the gate line's share of the VDD path | at most 7 kOhm (AT and BM 2.9 to 6.6 kOhm over the five corners at -40 and 125 C, with AT 1 um and BM 1 um, in a DC run of one schematic cell) |
 | programmed cell current at the trip point | at least 14 uA |
 | trip current | 3.6 uA |
 | offsets, 3 sigma: sink 0.25, source 0.2 | 0.45 uA |
@@ -168,7 +168,7 @@ Program stress over the pulse. The selected antifuse is judged over the 10 us th
 | oxide | limit | how it is held |
 |---|---|---|
 | selected AF | at least 2.95 V | VWP within 10 mV of VPP and CH within 10 mV of VSS |
-| unselected AF, programmed row | at most 2.6 V | CH at least 1.0 V at VPP 3.6 V, from precharge plus boost. The cell current needs only 6.4 uA (the 3.6 uA trip, the 2 uA margin and the sense offset), so R_path may grow well past 6 kOhm if AT and BM must shrink for the boost |
+| unselected AF, programmed row | at most 2.6 V | CH at least 1.0 V at VPP 3.6 V, from precharge plus boost. At ss -40 C and VDD 1.08 V the precharge through AT is only 0.70 V. BM stays on through the boost, so its channel shares the boost charge, and BM is 1 um wide to keep that share small (CH peaks at 1.23 V there in the prog bench). The cell current needs only 6.4 uA (the 3.6 uA trip, the 2 uA margin and the sense offset), so R_path may grow further if the boost needs it |
 | AT | at most 1.32 V | MID at most VGBM - Vt(hv) |
 | logic, decoder, sense | at most 1.32 V | static during the pulse |
 | BM, drivers, biases | at most 3.6 V | VPP = 3.6 V at fast leaves no room above the rail |
