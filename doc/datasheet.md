@@ -58,13 +58,13 @@ The sense's release after STROBE falls, from the main bench's write runs (1.5 us
 
 | corner | sense's release after STROBE falls | read-back at the minimum times |
 |---|---|---|
-| typical (tt, 1.2 V, 27 C, VPP 3.3 V) | 199 ns | 8 of 8 words right |
+| typical (tt, 1.2 V, 27 C, VPP 3.3 V) | 198 ns | 8 of 8 words right |
 | slow (ss, 1.08 V, -40 C, VPP 3.0 V) | 255 ns | 8 of 8 words right |
 | fast (ff, 1.32 V, 125 C, VPP 3.6 V) | 162 ns | 8 of 8 words right |
 | sf (1.08 V, -40 C, VPP 3.0 V) | 207 ns | 8 of 8 words right |
-| fs (1.32 V, 125 C, VPP 3.6 V) | 195 ns | 8 of 8 words right |
+| fs (1.32 V, 125 C, VPP 3.6 V) | 196 ns | 8 of 8 words right |
 
-Each figure is the largest of the eight write runs at its corner, from the CI run of a5fa0a4 (the extracted column in all eight places, the other blocks as schematics).
+Each figure is the largest of the eight write runs at its corner, from the CI run of 9ee5831 (the extracted column in all eight places, the other blocks as schematics).
 
 `make readback-cases` runs the same eight writes and read-backs with the timing varied (the writes alone, without the sequencer's read; run on the tree of commit 6e9f2c5, the extracted column with the other blocks as schematics). At slow, with PGM and D falling 0.5 us after STROBE and the first PRE_N 0.82 us after STROBE (320 ns after PGM), the sense was released 500 ns after STROBE, when PGM fell, and all eight read-backs were right. With SAEN high through the pulse the release came at 255 ns and after an 11 us pulse at 256 ns, with every read-back right. At sf, -40 C, 1.08 V with VPP at 3.6 V every read-back was right (release 196 ns), but the write of word 2 bit 2 held only 2.28 V across its antifuse 0.5 us after STROBE rose, against 2.95 V, so the run counts one write error. That crossing is open (signoff/pending, crossing_gate_supply_cold).
 

@@ -6,7 +6,7 @@ The column otp_column is the one block of finbrak that is drawn. `make layout` r
 
 ## Floor plan
 
-The column is 5.3 um wide at its abutment pitch and 105.1 um tall. Its bounding box is 5.74 um wide, because the NWell and the ntap's buried layer reach 0.44 um past the left edge, where the next column's NWell abuts. Eight columns make an array of 42.4 um by 105 um. The 16 bit cells take the top 48 um and the sense amplifier the remaining 57 um, most of it the sink.
+The column is 5.3 um wide at its abutment pitch and 104.5 um tall. Its bounding box is 5.74 um wide, because the NWell and the ntap's buried layer reach 0.44 um past the left edge, where the next column's NWell abuts. Eight columns make an array of 42.4 um by 104.5 um. The 16 bit cells take the top 48 um and the sense amplifier the remaining 57 um, most of it the sink.
 
 The bit cell is 5.3 um by 3.0 um, and the 16 cells are placed at that pitch in one orientation. From left to right it holds a substrate tap on the VSS rail, the antifuse AF, the blocking device BM and the access device AT, all with vertical gates:
 - The BM gates of all 16 cells form one vertical poly line, VGBM, which leaves the column under row 0 through a contact.
@@ -46,15 +46,15 @@ We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit 151ec39, alone o
 |---|---|
 | drc (kit KLayout deck, density and antenna rules not run) | no violation |
 | lvs (Magic and netgen) | 56 devices and 57 ports match |
-| pex (Magic, capacitance only) | 63.8 fF of wiring |
+| pex (Magic, capacitance only) | 61.7 fF of wiring |
 | spec, column_read | 0 bit errors in all ten runs, on the extracted column |
 | faults | tests/faults/clamp_source_via.patch caught by LVS |
 
-Extracted wiring capacitance of the sense nets, from the same run:
+The table above and the capacitances below are from the CI run of 9ee5831, with the cell's 1 um blocking device. Extracted wiring capacitance of the sense nets:
 
 | net | total | to VSS | largest couplings |
 |---|---|---|---|
-| BL | 14.7 fF | 8.0 fF | MID nodes 2.1 fF, word lines 1.6 fF, VNB 1.1 fF, gate lines 0.7 fF |
+| BL | 14.7 fF | 8.1 fF | MID nodes 2.1 fF, word lines 1.6 fF, VNB 1.1 fF, gate lines 0.7 fF |
 | SN | 4.0 fF | 1.0 fF | SB 1.1 fF, VDD 0.8 fF, VCLAMP 0.4 fF, BL 0.4 fF |
 
 The schematic had estimated 14 fF on BL and 3 fF on SN. These loads were removed from cells/otp_column.spice, since the extracted netlist carries the real ones.

@@ -23,3 +23,5 @@ The prog bench with the extracted column after the fix, one `signoff sim` run a 
 The read loses little. One schematic cell with R_ON 50 kOhm and its bitline at 0.2 V (a DC run outside CI) gives an access and blocking path of 2.9 to 6.6 kOhm over the five corners at -40 and 125 C, up from 1.9 to 3.7 kOhm, and the margin bench at the slow corner gave 10.13 uA for margin_programmed, against 10.91 uA in the CI run of a5fa0a4.
 
 With sense_on = 1 at sf, -40 C, 1.08 V and VPP 3.6 V, the prog bench now stops on its time step at 1.33 us ("trouble with node vdd") in two runs, where the 2.5 um cell ran through. That is the moment the gate supply's level shifter flips, 0.33 us after FIRE, which is the late flip of signoff/pending (crossing_gate_supply_cold). A run of the same deck cut off at 1.33 us passed that point, so the stop depends on the time steps taken, and the same crossing with sense_on = 0 runs to the end.
+
+The fix costs CPU time in the main bench. Run side by side with `signoff sim` at the slow corner, the eight writes stopped on their time step 12 times with the 1 um blocking device and 4 times with 2.5 um, each stop at the end of the discharge (about 2.65 us) or at 0.90 us, and the bench took 35.9 CPU minutes against 22.4. The stops are those of doc/failures/write-run-time-step.md, on another time grid, and every write still passed on a later setting.
