@@ -42,6 +42,8 @@ Every port is labelled in the top cell on the metal that carries it: WL0 to WL15
 
 We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit 151ec39, alone on the column's configuration, under /usr/bin/time. It ended SIGNOFF PASS in 93 s of wall time and 176 s of CPU time (174 s user, 3 s system), the ten column runs taking about 16 CPU seconds each. An earlier run of the same design (commit ab40994) took 107 s and 200 s on a busier machine.
 
+The results below are from the CI run of 9ee5831, with the cell's 1 um blocking device.
+
 | check | result |
 |---|---|
 | drc (kit KLayout deck, density and antenna rules not run) | no violation |
@@ -50,7 +52,7 @@ We ran `signoff run -j 2 signoff/finbrak_column.toml` on commit 151ec39, alone o
 | spec, column_read | 0 bit errors in all ten runs, on the extracted column |
 | faults | tests/faults/clamp_source_via.patch caught by LVS |
 
-The table above and the capacitances below are from the CI run of 9ee5831, with the cell's 1 um blocking device. Extracted wiring capacitance of the sense nets:
+Extracted wiring capacitance of the sense nets:
 
 | net | total | to VSS | largest couplings |
 |---|---|---|---|
